@@ -1,0 +1,68 @@
+# ampsar build and checks
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+SIGNOFF_CONFIG := signoff/ampsar.toml
+
+.PHONY: all setup gmid budget cells test typical signoff check clean
+
+all: cosim cells
+
+# Debian and PyPI packages that the build and tests use; the EDA tools and
+# the kit are part of the machine image
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ rsync patch
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	@for tool in ngspice verilator signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
+		{ echo "missing kit: ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+# sizing tables
+gmid:
+	$(PYTHON) -m ampsar.gmid --out build/gmid --jobs 2
+
+budget:
+	$(PYTHON) -m ampsar.budget
+
+# generated netlists
+cells: cells/cap_dac.sp
+
+cells/cap_dac.sp: tools/gen_cap_dac.py
+	$(PYTHON) tools/gen_cap_dac.py
+
+# the converter at typical on the eight inputs
+typical: cosim cells
+	signoff sim $(SIGNOFF_CONFIG) adc_dc --corner tt
+
+test: cosim cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim cells
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the project's test command
+check: test signoff
+
+clean:
+	rm -rf build
+
+# ---- cosim: SAR logic for d_cosim -------------------------------------------
+COSIM_DIR := build/cosim
+COSIM_RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
+
+.PHONY: cosim
+cosim: $(COSIM_DIR)/sar_cosim.so
+
+# vlnggen names its library after the first .v source it is given and skips
+# .sv files, so the wrapper is handed over through a .v link.
+$(COSIM_DIR)/sar_cosim.so: $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(abspath rtl/sar_cosim.sv) $(COSIM_DIR)/sar_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- -j 2 --top-module sar_cosim \
+		sar_cosim.v $(abspath rtl/sar_logic.sv) > vlnggen.log 2>&1
+	test -f $@
+# ---- end cosim ----------------------------------------------------------------

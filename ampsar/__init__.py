@@ -1,0 +1,1 @@
+"""Python side of the ampsar converter: sizing tables, error budget and measurements."""

@@ -1,0 +1,29 @@
+* Core-supply logic to vdda, for the sampling switches and the preamp enable
+.subckt level_shifter in out outb vdd vdda vss
+
+* input complement on vdd
+XPI inb in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNI inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* cross-coupled latch
+* The pull-downs see only vdd on their gates, so the pmos loads are long and
+* narrow. At ss, 1.08 V, -40 C a pull-down sinks 150 uA against 14 uA from
+* the pmos (11 times), and still 7 times with vdda at 3.63 V.
+XNA lo in vss vss sg13_hv_nmos w=10u l=0.6u
+XNB hi inb vss vss sg13_hv_nmos w=10u l=0.6u
+XPA lo hi vdda vdda sg13_hv_pmos w=0.3u l=2u
+XPB hi lo vdda vdda sg13_hv_pmos w=0.3u l=2u
+
+* output drivers
+* Both outputs are taken from hi, which its pull-down moves fast when in falls,
+* so the sampling edge does not wait for a weak pmos. The slow edge opens the
+* track phase instead, where a few ns do not matter.
+* out drives the two switch nmos gates, outb the two pmos gates and the preamp enable.
+XNH hib hi vss vss sg13_hv_nmos w=1u l=0.6u
+XPH hib hi vdda vdda sg13_hv_pmos w=2u l=0.5u
+XNO out hib vss vss sg13_hv_nmos w=3u l=0.6u
+XPO out hib vdda vdda sg13_hv_pmos w=6u l=0.5u
+XNOB outb hi vss vss sg13_hv_nmos w=3u l=0.6u
+XPOB outb hi vdda vdda sg13_hv_pmos w=6u l=0.5u
+
+.ends level_shifter

@@ -1,0 +1,89 @@
+* Reference buffer: folded cascode in unity feedback, four regulated cascodes
+.subckt ref_buffer vin vout ibias iboost vdda vss
+
+* The five 0 V sources are loop-break points for the stability testbenches, which
+* inject an AC signal in series there. They are plain wires in the layout.
+
+* input bias, 20 uA constant-gm in
+xmp_ibias ibias ibias vdda vdda sg13_hv_pmos w=10u l=1u ng=1        $ Vsg 1.0 V, gm/ID 5.3 at L 1, hv_pmos tt
+xmp_tail tail ibias vdda vdda sg13_hv_pmos w=160u l=1u ng=8         $ 16 x 20 uA = 320 uA
+
+* input pair
+* Weak inversion for gm at the least current: 2.95 mS at tt, gm/ID 18.5
+* (17.8 at L 0.5 in the hv_pmos tt table). Bulk at vdda keeps one well for pair and tail.
+vloop fb vout dc 0
+xmp_in1 f1 vin tail vdda sg13_hv_pmos w=960u l=0.45u ng=24
+xmp_in2 f2 fb tail vdda sg13_hv_pmos w=960u l=0.45u ng=24
+
+* folding sinks
+* Each sink carries 400 uA, 1.25 times the tail, so a fully steered pair never
+* cuts off a cascode during the MSB step.
+xmp_sinkref nsink ibias vdda vdda sg13_hv_pmos w=5u l=1u ng=1      $ 10 uA
+xmn_sinkref nsink nsink vss vss sg13_hv_nmos w=8u l=1u ng=1        $ gm/ID 10 at L 1, Vdsat 0.17 V, hv_nmos tt
+xmn_sink1 f1 nsink vss vss sg13_hv_nmos w=320u l=1u ng=16          $ 40 x the reference
+xmn_sink2 f2 nsink vss vss sg13_hv_nmos w=320u l=1u ng=16
+
+* nmos cascodes, 240 uA
+xmn_casc1 mirror gn1 f1 vss sg13_hv_nmos w=40u l=0.5u ng=4         $ gm/ID 9, Vdsat 0.21 V, small gate for the booster
+xmn_casc2 vout gn2 f2 vss sg13_hv_nmos w=40u l=0.5u ng=4
+
+* pmos sources and cascodes
+* The top pair is a mirror from the left cascode drain. Its Vsg of 1.19 V sits
+* above the booster's 0.77 V by the cascode's Vdsat plus 0.12 V.
+xmp_top1 x1 mirror vdda vdda sg13_hv_pmos w=50u l=1u ng=5          $ gm/ID 3.6 at L 1, hv_pmos tt
+xmp_top2 x2 mirror vdda vdda sg13_hv_pmos w=50u l=1u ng=5
+xmp_casc1 mirror gp1 x1 vdda sg13_hv_pmos w=50u l=0.5u ng=5
+xmp_casc2 vout gp2 x2 vdda sg13_hv_pmos w=50u l=0.5u ng=5
+
+* booster bias, 10 uA constant-current in
+xmp_iboost iboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmp_bref nboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
+
+* nmos boost loops
+* The folding node sits at the booster's Vgs less the follower's Vsg. The
+* booster is in strong inversion (gm/ID 4.5 at L 1.5, hv_nmos tt) and the
+* follower in weak inversion (gm/ID 15), which holds the node between 0.30 and
+* 0.51 V from -40 to 125 C. The follower has its own well on its source.
+* Clamps: the booster output stays within about one threshold of its input,
+* off by 0.25 V or more in normal operation.
+vboostn1 fg1 f1 dc 0
+xmp_fsrc1 sf1 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmp_fol1 vss fg1 sf1 sf1 sg13_hv_pmos w=40u l=0.5u ng=4
+xmn_boost1 gn1 sf1 vss vss sg13_hv_nmos w=1.5u l=1.5u ng=1
+xmp_bload1 gn1 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmn_clamphi1 gn1 gn1 sf1 vss sg13_hv_nmos w=0.5u l=1u ng=1
+xmn_clamplo1 sf1 sf1 gn1 vss sg13_hv_nmos w=0.5u l=1u ng=1
+
+vboostn2 fg2 f2 dc 0
+xmp_fsrc2 sf2 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmp_fol2 vss fg2 sf2 sf2 sg13_hv_pmos w=40u l=0.5u ng=4
+xmn_boost2 gn2 sf2 vss vss sg13_hv_nmos w=1.5u l=1.5u ng=1
+xmp_bload2 gn2 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmn_clamphi2 gn2 gn2 sf2 vss sg13_hv_nmos w=0.5u l=1u ng=1
+xmn_clamplo2 sf2 sf2 gn2 vss sg13_hv_nmos w=0.5u l=1u ng=1
+
+* pmos boost loops
+* Common-source booster at 10 uA, gm/ID 9.5 at L 0.5 (hv_pmos tt).
+* A cut-off cascode lets x rise and the load pull the gate low, so the
+* three-diode stack from x catches it about 0.6 V below its operating point.
+vboostp1 xg1 x1 dc 0
+xmp_boost1 gp1 xg1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1
+xmn_bload1 gp1 nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
+xmp_clamp1a c1a c1a x1 x1 sg13_hv_pmos w=0.5u l=1u ng=1
+xmp_clamp1b c1b c1b c1a c1a sg13_hv_pmos w=0.5u l=1u ng=1
+xmp_clamp1c gp1 gp1 c1b c1b sg13_hv_pmos w=0.5u l=1u ng=1
+
+vboostp2 xg2 x2 dc 0
+xmp_boost2 gp2 xg2 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1
+xmn_bload2 gp2 nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
+xmp_clamp2a c2a c2a x2 x2 sg13_hv_pmos w=0.5u l=1u ng=1
+xmp_clamp2b c2b c2b c2a c2a sg13_hv_pmos w=0.5u l=1u ng=1
+xmp_clamp2c gp2 gp2 c2b c2b sg13_hv_pmos w=0.5u l=1u ng=1
+
+* Five high-gain loops make .op from zero fail its gmin steps. These are hints
+* near the typical point, and the solution found is still the exact one.
+.nodeset v(vout)=0.9 v(fb)=0.9 v(f1)=0.4 v(f2)=0.4 v(fg1)=0.4 v(fg2)=0.4
++ v(sf1)=1.05 v(sf2)=1.05 v(gn1)=1.3 v(gn2)=1.3 v(mirror)=2.1 v(x1)=2.5 v(x2)=2.5
++ v(xg1)=2.5 v(xg2)=2.5 v(gp1)=1.25 v(gp2)=1.25 v(tail)=2.0
+.ends ref_buffer

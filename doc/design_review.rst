@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan by hand (headroom, range, stability
+and start-up at the worst corner, the logic's sequences, the CPU time of the
+longest run) and reported only faults they could show. A second reading of the
+plan and the specification added cases C1 and C2, found by reading, with no
+simulation. Every fix below is in the plan the design follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The NMOS boosters' level-shifting PMOS follower, if left unsized, puts the
+       folding node near 0.1 V at ss_cold, so the sinks go into triode and about
+       40 dB of loop gain is lost. With its n-well at vdda the booster rails, and
+       from a constant-gm bias the node climbs to 0.9 V at ss_hot.
+     - blocks buffer_loop_gain
+     - Follower in its own n-well tied to its source. Boosters and followers run
+       from the constant-current bias. The folding node is held between 0.25 and
+       0.55 V with 50 mV above Vdsat on every sink and NMOS cascode.
+     - refbuf_loop, rows buffer_fold_node and buffer_sink_headroom at every corner
+   * - R2
+     - With downward switching the comparator common mode falls to about 10 mV,
+       the PMOS pair's drains leave saturation and the preamp gain falls from 8 to
+       0.25, so latch offset and noise reach the input 30 times larger.
+     - blocks linearity in silicon
+     - Upward monotonic switching. The common mode rises from 0.45 to 0.9 V.
+     - comp_offset prints the offset at 0.45 V and at 0.9 V (rows
+       comparator_offset and comparator_offset_end); comp_noise gives the .noise
+       estimate at both
+   * - R3
+     - The MSB step droops vref by about 160 mV and needs 5.2 time constants. The
+       input pair steers fully, an output cascode turns off and its booster needs
+       about 25 ns to recover.
+     - blocks buffer_settling at ss_hot
+     - gm of 2.6 mS or more at ss_hot, phase margin of 65 degrees or more, sinks at
+       1.25 times the tail, boosters clamped, about 850 uA. The budget script
+       picks the decoupling capacitor.
+     - refbuf_step, which also prints the booster nodes
+   * - R4
+     - The preamp's gate charge, sampled while one device carried the whole tail,
+       left a 7 to 18 fC error that follows the input (0.9 to 2.2 LSB), and its
+       Miller capacitance put the gain error at 2.2% at ff_cold.
+     - blocks gain_error and model_agreement
+     - Preamp tail off while tracking, pair cascoded, top-plate parasitics under
+       55 fF.
+     - adc_dc (gain_error at every corner); the model's block run, not built yet
+   * - R5
+     - The model had no block run for the DAC attenuation (1.0 to 1.5%), so it
+       would miss the outer codes by several LSB.
+     - blocks model_agreement
+     - A block run of cap_dac, sample_switch and the preamp input gives the model
+       the attenuation and the input-dependent charge at each corner.
+     - the model and model_agreement, not built yet (listed in signoff/pending)
+   * - R6
+     - The TG's PMOS never conducts on a 0 to 0.9 V input, so the switch's
+       resistance changes 2.1 times over the input and tracking costs about
+       0.2 LSB rms, which the budget had no line for.
+     - degrades SNDR
+     - A tracking line in the budget (0.10 LSB) and in the model. The switch is
+       sized for 1.5 ns or less at mid-scale at ss_cold.
+     - the error budget; the model's block run, not built yet
+   * - R7
+     - bias_startup compared the current against its own final value, a supply
+       ramp starts the core through junction leakage even with no start-up
+       branch, and the row allowed 5 us where the converter leaves about 1 us.
+     - start-up not shown
+     - A 2 us row from a supply ramp and from the zero state at full vdda, a
+       second row on the start-up branch's leftover current, and the converter
+       releases reset only after start-up.
+     - bias_startup (both cases), bias_startup_release; a run without the
+       start-up branch is recorded in doc/failures.rst
+   * - R8
+     - A booster wired as positive feedback looks healthy in both AC benches,
+       because .op finds the balanced, unstable point and the margin at
+       crossover reads about 90 degrees.
+     - planted fault and real wiring errors pass
+     - refbuf_boost checks each loop's sign at low frequency and prints a
+       negative margin for a positive loop. The planted fault is aimed at
+       buffer_settling.
+     - refbuf_boost, refbuf_step, the planted booster fault
+   * - R9
+     - At vdda = 3.63 V the TG gates, the level shifter and a railed booster put
+       3.63 V across hv gates, and vref, which supplies the lv drivers, has no
+       clamp.
+     - reliability
+     - L of 0.6 um (NMOS) or 0.5 um (PMOS) or more on rail-driven hv devices, the
+       overstress stated in the datasheet, boosters clamped.
+     - adc_dc prints the peak voltage on lv nets from power-up on (row
+       lv_overstress, 1.5 V at most)
+   * - R10
+     - CI would have taken about 260 CPU-minutes, 130 minutes on two cores.
+     - misses the CI budget
+     - A CPU budget for each bench at tt and a bisection offset search on one
+       lumped capacitor a side.
+     - the bench times and the CI time in the README
+   * - C1
+     - The SNDR model left out kT/C noise and capacitor mismatch, taking weights
+       from a netlist whose units are all equal. With the units at 0.20 LSB rms
+       instead of 0.12 the converter would give 57.9 dB and the model 59.1 dB.
+     - sndr can pass on a converter that misses it
+     - The model adds kT/C noise from the corner's C_T and fixed-seed
+       unit-capacitor mismatch from the kit's figure, and reports its worst seed.
+     - the model's sndr row, not built yet (rule listed with it in
+       signoff/pending)
+   * - C2
+     - The settling error read at the single instant of 18 ns can fall on a zero
+       crossing of the ringing (about 0 mV at 18 ns, 2.7 mV at 20.8 ns), and a
+       final value read soon after the step hides a slow doublet.
+     - buffer_settling can pass on a buffer that misses it
+     - settle_error_mv is the largest error from 18 ns onward with the DAC held,
+       against a final value taken several hundred nanoseconds later.
+     - refbuf_step, and the measurement tests of the largest error after a zero
+       crossing
