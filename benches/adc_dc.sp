@@ -124,8 +124,15 @@ while k < 8
 end
 * A failed measure keeps its old value, so a run with one writes no record
 * and the figures of the codes are not printed.
+* The record goes through a plot of its own, because wrdata pads a vector
+* to the length of its plot's time scale.
 if missing = 0
+  set tranplot = $curplot
+  setplot new
+  let inputs = {$tranplot}.inputs
+  let codes = {$tranplot}.codes
   wrdata adc_dc_codes.txt inputs codes
+  setplot $tranplot
 else
   echo "adc_dc: $&missing measures failed, no record written"
 end

@@ -35,14 +35,21 @@ vd8 d8_src 0 0
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
 .control
-save vref vin xbuf.f1 xbuf.f2 xbuf.fg1 xbuf.fg2 xbuf.x1 xbuf.x2 xbuf.xg1 xbuf.xg2
+save vref vin on xbuf.fg1 xbuf.fg2 xbuf.xg1 xbuf.xg2
 set ok = 1
 
 * tracking state, main loop closed
 op
 let offset = v(vref) - v(vin)
+let switch_drive = @vdda[dc] - v(on)
+* At -40 C .op can fall back to a transient solution, which may leave the
+* buffer off balance, the bias at zero or the level shifter undecided.
 if abs(offset) > 5e-3
   echo "operating point check failed: vref - vin = $&offset V"
+  set ok = 0
+end
+if switch_drive > 0.1
+  echo "operating point check failed: switch gate $&switch_drive V below vdda"
   set ok = 0
 end
 
@@ -66,16 +73,20 @@ foreach loop 1 2 3 4
     alter v.xbuf.$probe acmag = 1
     ac dec 50 10 100g
     alter v.xbuf.$probe acmag = 0
-    let loop = -v(xbuf.f1)/v(xbuf.fg1)
+    let gate = v(xbuf.fg1)
     if $loop = 2
-      let loop = -v(xbuf.f2)/v(xbuf.fg2)
+      let gate = v(xbuf.fg2)
     end
     if $loop = 3
-      let loop = -v(xbuf.x1)/v(xbuf.xg1)
+      let gate = v(xbuf.xg1)
     end
     if $loop = 4
-      let loop = -v(xbuf.x2)/v(xbuf.xg2)
+      let gate = v(xbuf.xg2)
     end
+
+    * The probe holds 1 V between the gate side and the node it returns from,
+    * so the loop is read from the gate side alone and follows the actual wiring.
+    let loop = (1 - gate)/gate
     let gain_db = db(loop)
     let phase = 180/pi*cph(loop)
     let f_unity = -1

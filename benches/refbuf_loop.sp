@@ -30,22 +30,27 @@ xrcm cm_src cm 0 rppd w=1u l=3.8u
 xswp cm topp on onb vdda 0 sample_switch
 xswn cm topn on onb vdda 0 sample_switch
 
-* msb bit of the p side
+* msb bit of the p side, low
 vd8 d8_src 0 0
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
 .control
-save vref vin xbuf.fb xbuf.f1 xbuf.f2 xbuf.mirror
+save vref vin on xbuf.fb xbuf.f1 xbuf.f2 xbuf.mirror
 set ok = 1
-let vdd_level = @vdd[dc]
 
 * operating point while tracking: every bottom plate at ground, top plates held
 op
 let offset = v(vref) - v(vin)
+let switch_drive = @vdda[dc] - v(on)
 
-* A transient fallback of .op could leave the loop off its balance point.
+* At -40 C .op can fall back to a transient solution, which may leave the
+* buffer off balance, the bias at zero or the level shifter undecided.
 if abs(offset) > 5e-3
   echo "operating point check failed: vref - vin = $&offset V"
+  set ok = 0
+end
+if switch_drive > 0.1
+  echo "operating point check failed: switch gate $&switch_drive V below vdda"
   set ok = 0
 end
 if $ok = 1
@@ -65,41 +70,37 @@ if $ok = 1
   print sat_margin_v
 end
 
-* Loop broken in series at the pair's gate, first while tracking (the lightest
-* load), then with the msb plate on vref and the top plates floating.
-alter @v.xbuf.vloop[acmag] = 1
-foreach state 1 2
-  if $state = 2
-    alter vsample dc = 0
-    alter vd8 dc = $&vdd_level
+* The loop is broken in series at the pair's gate while tracking. The probe
+* holds 1 V from vref to the gate, so the return is 1 - v(fb). Every bottom
+* plate is then at ground, the lightest load vref sees, so the margin is the
+* lowest. With the msb plate on vref and the top plates floating it came out
+* 5 to 6 degrees higher, but that state leaves .op nearly singular.
+if $ok = 1
+  alter @v.xbuf.vloop[acmag] = 1
+  ac dec 50 10 10g
+  let loop = (1 - v(xbuf.fb))/v(xbuf.fb)
+  let gain_db = db(loop)
+  let phase = 180/pi*cph(loop)
+  let f_unity = -1
+  meas ac f_unity when gain_db=0 fall=1
+  if f_unity < 0
+    echo "no unity crossing of the loop gain"
+    set ok = 0
   end
-  if $ok = 1
-    ac dec 50 10 10g
-    let loop = -v(vref)/v(xbuf.fb)
-    let gain_db = db(loop)
-    let phase = 180/pi*cph(loop)
-    let f_unity = -1
-    meas ac f_unity when gain_db=0 fall=1
-    if f_unity < 0
-      echo "no unity crossing of the loop gain"
-      set ok = 0
-    end
-  end
-  if $ok = 1
-    meas ac phase_unity find phase at=$&f_unity
-    let lag = phase[0] - phase_unity
+end
+if $ok = 1
+  meas ac phase_unity find phase at=$&f_unity
+  let lag = phase[0] - phase_unity
 
-    * Positive feedback at low frequency starts from -180 degrees, so its
-    * margin is the bare lag, which is negative.
-    if real(loop[0]) > 0
-      let phase_margin_deg = 180 - lag
-    else
-      let phase_margin_deg = -lag
-    end
-    let loop_gain_db = gain_db[0]
-    echo "state $state: unity gain at $&f_unity Hz"
-    print loop_gain_db phase_margin_deg
+  * Positive feedback at low frequency starts from -180 degrees, so its
+  * margin is the bare lag, which is negative.
+  if real(loop[0]) > 0
+    let phase_margin_deg = 180 - lag
+  else
+    let phase_margin_deg = -lag
   end
+  let loop_gain_db = gain_db[0]
+  print loop_gain_db phase_margin_deg
 end
 .endc
 .end

@@ -35,7 +35,7 @@ vd8 d8_src 0 pwl(0 0 100n 0 100.2n {vdd})
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
 .control
-save vref vin dp8 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
+save vref vin on dp8 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
 set ok = 1
 tran 0.1n 500n
 
@@ -43,6 +43,14 @@ tran 0.1n 500n
 let half_vdd = @vdd[dc]/2
 meas tran t_step when v(dp8)=half_vdd rise=1
 meas tran v_before find v(vref) at=99n
+meas tran v_input find v(vin) at=99n
+meas tran v_switch find v(on) at=50n
+let vref_offset_mv = 1000*(v_before - v_input)
+print vref_offset_mv
+if v_switch < @vdda[dc] - 0.1
+  echo "switch gate at $&v_switch V while tracking"
+  set ok = 0
+end
 meas tran v_low min v(vref) from=100n to=130n
 let t_window = t_step + 18n
 

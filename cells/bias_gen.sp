@@ -31,8 +31,8 @@ xr2 vx vss vss rppd w=0.5u l=280u                $ 145 kohm
 xs1 st vss vdda vdda sg13_hv_pmos w=0.5u l=100u  $ weak pull-up, 0.46 uA at tt
 xs2 st ng sd vss sg13_hv_nmos w=8u l=1u          $ sinks 10 times the pull-up at ss_cold
 xs3 sd vx vss vss sg13_hv_nmos w=8u l=1u
-xs4 pg st vss vss sg13_hv_nmos w=0.5u l=2u       $ injector, core 1
-xs5 qg st vx vss sg13_hv_nmos w=0.5u l=2u        $ injector, core 2, into xr2 so xm2 keeps its Vds
+xs4 pg st vss vss sg13_hv_nmos w=0.5u l=10u      $ injector, core 1, long to limit overshoot
+xs5 qg st vx vss sg13_hv_nmos w=0.5u l=10u       $ injector, core 2, into xr2 so xm2 keeps its Vds
 
 * ibuf, 4 units
 xk1 ibuf nc b1 vss sg13_hv_nmos w=8u l=2u

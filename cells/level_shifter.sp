@@ -15,15 +15,19 @@ XPA lo hi vdda vdda sg13_hv_pmos w=0.3u l=2u
 XPB hi lo vdda vdda sg13_hv_pmos w=0.3u l=2u
 
 * output drivers
-* Both outputs are taken from hi, which its pull-down moves fast when in falls,
-* so the sampling edge does not wait for a weak pmos. The slow edge opens the
-* track phase instead, where a few ns do not matter.
+* out is taken from hi, which its pull-down moves fast when in falls, so the
+* sampling edge does not wait for a weak pmos. outb follows out through three
+* more inverters, so the preamp tail turns on only after the switches have opened.
 * out drives the two switch nmos gates, outb the two pmos gates and the preamp enable.
 XNH hib hi vss vss sg13_hv_nmos w=1u l=0.6u
 XPH hib hi vdda vdda sg13_hv_pmos w=2u l=0.5u
 XNO out hib vss vss sg13_hv_nmos w=3u l=0.6u
 XPO out hib vdda vdda sg13_hv_pmos w=6u l=0.5u
-XNOB outb hi vss vss sg13_hv_nmos w=3u l=0.6u
-XPOB outb hi vdda vdda sg13_hv_pmos w=6u l=0.5u
+XND1 dly1 out vss vss sg13_hv_nmos w=0.5u l=0.6u
+XPD1 dly1 out vdda vdda sg13_hv_pmos w=1u l=0.5u
+XND2 dly2 dly1 vss vss sg13_hv_nmos w=0.5u l=0.6u
+XPD2 dly2 dly1 vdda vdda sg13_hv_pmos w=1u l=0.5u
+XNOB outb dly2 vss vss sg13_hv_nmos w=3u l=0.6u
+XPOB outb dly2 vdda vdda sg13_hv_pmos w=6u l=0.5u
 
 .ends level_shifter

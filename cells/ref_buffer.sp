@@ -43,10 +43,10 @@ xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
 * nmos boost loops
 * The folding node sits at the booster's Vgs less the follower's Vsg. The
 * booster is in strong inversion (gm/ID 4.5 at L 1.5, hv_nmos tt) and the
-* follower in weak inversion (gm/ID 15), which holds the node between 0.30 and
-* 0.51 V from -40 to 125 C. The follower has its own well on its source.
-* Clamps: the booster output stays within about one threshold of its input,
-* off by 0.25 V or more in normal operation.
+* follower in weak inversion (gm/ID 15), which held the node between 0.29 and
+* 0.49 V over the four corners. The follower has its own well on its source.
+* The two clamp diodes keep the booster output within about a threshold of its
+* input. In normal operation they carry under 0.2% of the booster current.
 vboostn1 fg1 f1 dc 0
 xmp_fsrc1 sf1 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
 xmp_fol1 vss fg1 sf1 sf1 sg13_hv_pmos w=40u l=0.5u ng=4
@@ -65,8 +65,8 @@ xmn_clamplo2 sf2 sf2 gn2 vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 * pmos boost loops
 * Common-source booster at 10 uA, gm/ID 9.5 at L 0.5 (hv_pmos tt).
-* A cut-off cascode lets x rise and the load pull the gate low, so the
-* three-diode stack from x catches it about 0.6 V below its operating point.
+* A cut-off cascode lets x rise and the load pull the gate low. The diode
+* stack from x stops the gate three thresholds below x instead of at ground.
 vboostp1 xg1 x1 dc 0
 xmp_boost1 gp1 xg1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1
 xmn_bload1 gp1 nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1

@@ -1,0 +1,49 @@
+comp_noise: input-referred noise of the preamplifier at two common modes
+
+* ngspice has no periodic noise analysis, so this is an estimate from .noise with the tail on
+* and the latch in reset as the load. The latch samples the preamp output within about
+* 100 ps, a band far wider than the preamp's own, so the whole output noise is integrated
+* and referred to the input by the low-frequency gain. The latch's own noise is not included.
+
+.param vcm=0.45
+
+* supplies and bias
+vsa sa 0 {vdda}
+xrsa sa vdda 0 rsil w=2u l=3u
+vsd sd 0 {vdd}
+xrsd sd vdd 0 rsil w=2u l=3u
+xbias ibuf iboost ipre vdda 0 bias_gen
+xlb1 ibuf ibuf vdda vdda sg13_hv_pmos w=4u l=1u
+xlb2 iboost iboost vdda vdda sg13_hv_pmos w=4u l=1u
+
+* DAC stand-ins through 50 ohm, whose noise adds well under 1% to the result
+vip sip 0 dc {vcm} ac 1
+vin sin 0 dc {vcm}
+xrip sip top_p 0 rsil w=1u l=7u
+xrin sin top_n 0 rsil w=1u l=7u
+xcp top_p 0 cap_cmim w=55u l=55u
+xcn top_n 0 cap_cmim w=55u l=55u
+
+* preamp on, latch held in reset
+ven sen 0 {vdda}
+xren sen en 0 rppd w=1u l=4u
+vclk sclk 0 0
+xrclk sclk clk 0 rppd w=1u l=4u
+xpre top_p top_n pre_p pre_n en ipre vdda 0 preamp
+xlat pre_p pre_n clk outp outn vdd 0 latch
+.nodeset v(outp)={vdd} v(outn)=0
+
+.control
+foreach cm 0.45 0.9
+  alterparam vcm = $cm
+  reset
+  ac dec 10 1k 1meg
+  let gain_lf = mag(v(pre_p) - v(pre_n))
+  meas ac gain find gain_lf at=10k
+  set gain_value = "$&gain"
+  noise v(pre_p, pre_n) vip dec 20 1k 10G
+  let noise_uv = onoise_total/$gain_value*1e6
+  echo "noise_uv = $&noise_uv"
+end
+.endc
+.end
