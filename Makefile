@@ -39,9 +39,9 @@ test: cosim cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim cells
+	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+		signoff run -v $$config || status=1; done; exit $$status
 
 # the project's test command
 check: test signoff

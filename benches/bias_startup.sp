@@ -63,8 +63,15 @@ meas tran ta when ea=0.02 cross=last
 meas tran tb when eb=0.02 cross=last
 let settle_ramp = (ta - 1.1u)*1e6
 let settle_zero = (tb - 1.01u)*1e6
-echo "settle_us = $&settle_ramp"
-echo "settle_us = $&settle_zero"
+
+* A core that never started settles quickly to nothing, so the final currents must be real
+let smallest = min(min(fa2, fb2), min(fa3, fb3))
+if smallest > 1u
+  echo "settle_us = $&settle_ramp"
+  echo "settle_us = $&settle_zero"
+else
+  echo "error: a bias output ends below 1 uA, the generator did not start"
+end
 
 * injector current once started, against one core branch (half of ipre)
 * A probe on a device that is missing reads zero, so each injector must be seen conducting first.

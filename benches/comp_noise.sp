@@ -1,9 +1,8 @@
 comp_noise: input-referred noise of the preamplifier at two common modes
 
-* ngspice has no periodic noise analysis, so this is an estimate from .noise with the tail on
-* and the latch in reset as the load. The latch samples the preamp output within about
-* 100 ps, a band far wider than the preamp's own, so the whole output noise is integrated
-* and referred to the input by the low-frequency gain. The latch's own noise is not included.
+* An estimate from .noise, since ngspice has no periodic noise analysis. The latch samples
+* in far less time than the preamp settles, so we integrate the whole output noise and refer
+* it to the input by the low-frequency gain. The latch's own noise is not included.
 
 .param vcm=0.45
 

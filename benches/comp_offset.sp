@@ -1,6 +1,5 @@
 comp_offset: preamp and latch, input offset by bisection at two common modes
 
-
 * supplies and bias
 vsa sa 0 {vdda}
 xrsa sa vdda 0 rsil w=2u l=3u
@@ -10,7 +9,7 @@ xbias ibuf iboost ipre vdda 0 bias_gen
 xlb1 ibuf ibuf vdda vdda sg13_hv_pmos w=4u l=1u
 xlb2 iboost iboost vdda vdda sg13_hv_pmos w=4u l=1u
 
-* DAC stand-ins, one lumped 4.6 pF a side held at the input through 0.5 kohm
+* DAC stand-ins, one lumped 4.5 pF a side held at the input through 0.5 kohm
 vip sip 0 0.45
 vin sin 0 0.45
 xrip sip top_p 0 rppd w=1u l=2u

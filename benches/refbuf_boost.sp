@@ -42,6 +42,7 @@ set ok = 1
 op
 let offset = v(vref) - v(vin)
 let switch_drive = @vdda[dc] - v(on)
+
 * At -40 C .op can fall back to a transient solution, which may leave the
 * buffer off balance, the bias at zero or the level shifter undecided.
 if abs(offset) > 5e-3
@@ -86,9 +87,9 @@ foreach loop 1 2 3 4
 
     * The probe holds 1 V between the gate side and the node it returns from,
     * so the loop is read from the gate side alone and follows the actual wiring.
-    let loop = (1 - gate)/gate
-    let gain_db = db(loop)
-    let phase = 180/pi*cph(loop)
+    let return_ratio = (1 - gate)/gate
+    let gain_db = db(return_ratio)
+    let phase = 180/pi*cph(return_ratio)
     let f_unity = -1
     meas ac f_unity when gain_db=0 fall=1
     if f_unity < 0
@@ -102,7 +103,7 @@ foreach loop 1 2 3 4
 
     * A loop that is positive at low frequency starts from -180 degrees, so
     * its margin is the bare lag, which is negative.
-    if real(loop[0]) > 0
+    if real(return_ratio[0]) > 0
       let phase_margin_deg = 180 - lag
     else
       let phase_margin_deg = -lag

@@ -78,9 +78,9 @@ end
 if $ok = 1
   alter @v.xbuf.vloop[acmag] = 1
   ac dec 50 10 10g
-  let loop = (1 - v(xbuf.fb))/v(xbuf.fb)
-  let gain_db = db(loop)
-  let phase = 180/pi*cph(loop)
+  let return_ratio = (1 - v(xbuf.fb))/v(xbuf.fb)
+  let gain_db = db(return_ratio)
+  let phase = 180/pi*cph(return_ratio)
   let f_unity = -1
   meas ac f_unity when gain_db=0 fall=1
   if f_unity < 0
@@ -94,7 +94,7 @@ if $ok = 1
 
   * Positive feedback at low frequency starts from -180 degrees, so its
   * margin is the bare lag, which is negative.
-  if real(loop[0]) > 0
+  if real(return_ratio[0]) > 0
     let phase_margin_deg = 180 - lag
   else
     let phase_margin_deg = -lag

@@ -45,6 +45,9 @@ meas tran t_step when v(dp8)=half_vdd rise=1
 meas tran v_before find v(vref) at=99n
 meas tran v_input find v(vin) at=99n
 meas tran v_switch find v(on) at=50n
+
+* A buffer that latched or lost its bias, or a transient fallback of the
+* initial .op at -40 C that left it off balance, shows up as offset here.
 let vref_offset_mv = 1000*(v_before - v_input)
 print vref_offset_mv
 if v_switch < @vdda[dc] - 0.1
@@ -54,8 +57,8 @@ end
 meas tran v_low min v(vref) from=100n to=130n
 let t_window = t_step + 18n
 
-* Final value: the mean over the last 100 ns, 300 ns after the step. A second
-* estimate 100 ns earlier must agree within 20 uV, or vref is still moving.
+* Final value: the mean from 400 to 500 ns, 300 ns after the step. A second
+* estimate from 300 to 350 ns must agree within 20 uV, or vref is still moving.
 meas tran v_final avg v(vref) from=400n to=500n
 meas tran v_early avg v(vref) from=300n to=350n
 let final_drift_mv = 1000*abs(v_final - v_early)

@@ -4,7 +4,7 @@
 * constant-gm core, 5 uA a branch
 xp1 pg pg vdda vdda sg13_hv_pmos w=8u l=8u       $ long L against CLM, Vsd differs by 1.3 V between branches
 xp2 ng pg vdda vdda sg13_hv_pmos w=8u l=8u       $ 1:1 with xp1
-xn6 ng ng vss vss sg13_hv_nmos w=8u l=2u         $ unit, 0.6 uA/um, gm/ID about 12 at tt
+xn6 ng ng vss vss sg13_hv_nmos w=8u l=2u         $ unit, 0.6 uA/um, gm/ID about 11 at tt
 xc5 pg nc a5 vss sg13_hv_nmos w=8u l=2u          $ holds xn5 drains near ng, core current flat within 0.3% over vdda
 xn5a a5 ng rs vss sg13_hv_nmos w=8u l=2u         $ K = 4, four units
 xn5b a5 ng rs vss sg13_hv_nmos w=8u l=2u
@@ -29,7 +29,7 @@ xr2 vx vss vss rppd w=0.5u l=280u                $ 145 kohm
 * st is pulled up while either core is off and pulled down once both run. The injectors
 * then see Vgs near 0 and carry only leakage.
 xs1 st vss vdda vdda sg13_hv_pmos w=0.5u l=100u  $ weak pull-up, 0.46 uA at tt
-xs2 st ng sd vss sg13_hv_nmos w=8u l=1u          $ sinks 10 times the pull-up at ss_cold
+xs2 st ng sd vss sg13_hv_nmos w=8u l=1u
 xs3 sd vx vss vss sg13_hv_nmos w=8u l=1u
 xs4 pg st vss vss sg13_hv_nmos w=0.5u l=10u      $ injector, core 1, long to limit overshoot
 xs5 qg st vx vss sg13_hv_nmos w=0.5u l=10u       $ injector, core 2, into xr2 so xm2 keeps its Vds
@@ -51,14 +51,15 @@ xo5 b2 ng vss vss sg13_hv_nmos w=8u l=2u
 xo6 b2 ng vss vss sg13_hv_nmos w=8u l=2u
 
 * iboost
-* The constant-gm current rises about 33% from -40 to 125 C and Vgs/R falls about 19%.
-* Weights of 0.69 and 1.27 units keep the sum within 8% over the four corners.
+* From -40 to 125 C at tt the constant-gm current rises by about 40% of its typical value
+* and Vgs/R falls by about 20%. Weights of 0.69 and 1.27 units keep the sum within 8% of
+* typical over the four corners.
 xk7 iboost nc b3 vss sg13_hv_nmos w=8u l=2u
 xk8 iboost nc b3 vss sg13_hv_nmos w=8u l=2u
 xo7 b3 ng vss vss sg13_hv_nmos w=5.5u l=2u
 xo8 b3 vx vss vss sg13_hv_nmos w=10.2u l=2u
 
-* Both cores also have a zero-current state and .op often lands near it at -40 C.
-* The nodeset steers .op to the running state. Start-up from zero is shown by its own bench.
+* Both cores also have a zero-current state, and without this nodeset .op fails to converge
+* at -40 C. Start-up from zero is shown by its own testbench.
 .nodeset v(pg)=2.0 v(ng)=0.77 v(qg)=2.0 v(vx)=0.78 v(qd)=1.8 v(nc)=1.7 v(st)=0
 .ends bias_gen

@@ -3,7 +3,7 @@
 
 * StrongARM, evaluates while clk is high
 xt tail clk vss vss sg13_lv_nmos w=4u l=0.13u
-xi1 xp inp tail vss sg13_lv_nmos w=4u l=0.5u         $ 2 um2, about 5 mV sigma for the latch
+xi1 xp inp tail vss sg13_lv_nmos w=4u l=0.5u         $ 2 um2, adds about 0.4 mV sigma at the preamp input
 xi2 xn inn tail vss sg13_lv_nmos w=4u l=0.5u
 xn1 dp dn xp vss sg13_lv_nmos w=2u l=0.26u
 xn2 dn dp xn vss sg13_lv_nmos w=2u l=0.26u
@@ -18,7 +18,8 @@ xr4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * buffers
 * Inverters between the StrongARM and the SR latch give dp and dn the same load in every
-* state. A NAND latch hung on them directly loaded them by its held state, 5 mV of offset.
+* state. A NAND latch hung on them directly loaded them according to its held state, which
+* put more than 5 mV of offset at the latch input.
 xv1 dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xv2 dpb dp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xv3 dnb dn vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -13,7 +13,7 @@ xt4 ts tg vdda vdda sg13_hv_pmos w=16u l=2u
 
 * tail steering, into the pair while en is high, past it into the cascodes while en is low
 * While tracking the tail bypasses the pair, so the loads and their common mode stay at their
-* operating point and turning on causes no common-mode jump. The sinks' gates hang on 2 pF
+* operating point and turning on causes no common-mode jump. The sinks' gates hang on 3.5 pF
 * behind 21 kohm, far too slow to catch a tail switched in from zero.
 xsw cs enb ts vdda sg13_hv_pmos w=8u l=0.5u
 xbp1 dp en ts vdda sg13_hv_pmos w=4u l=0.5u
@@ -22,7 +22,9 @@ xie1 enb en vdda vdda sg13_hv_pmos w=1u l=0.5u
 xie2 enb en vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * input pair in its own n-well
-xm1 dp inp cs cs sg13_hv_pmos w=24u l=0.5u           $ 12 um2, 1.3 mV sigma of Vth, about 40 fF Cgs
+* Junction areas are left to the kit's model, which fills them in when as and ad are 0
+* (seen in the expanded netlist).
+xm1 dp inp cs cs sg13_hv_pmos w=24u l=0.5u           $ 12 um2 for offset, 55 fF a side into the top plate
 xm2 dn inn cs cs sg13_hv_pmos w=24u l=0.5u
 
 * cascodes, each in its own n-well
@@ -34,8 +36,8 @@ xgb vgc ibias vdda vdda sg13_hv_pmos w=4u l=2u       $ 5 uA
 xrg vgc vss vss rppd w=0.5u l=40u                    $ 21 kohm
 
 * loads, common mode set by the sinks' Vgs through the midpoint
-xn1 outn cm vss vss sg13_hv_nmos w=60u l=4u          $ 240 um2, gm near the pair, outputs 0.82 V at tt
-xn2 outp cm vss vss sg13_hv_nmos w=60u l=4u
+xn1 outn cm vss vss sg13_hv_nmos w=90u l=4u          $ 360 um2, outputs 0.77 V at tt, 0.86 V at ss_cold
+xn2 outp cm vss vss sg13_hv_nmos w=90u l=4u
 xr1 outp cm vss rppd w=0.5u l=80u                    $ 42 kohm, differential gain about 10
 xr2 outn cm vss rppd w=0.5u l=80u
 
@@ -45,6 +47,6 @@ xr2 outn cm vss rppd w=0.5u l=80u
 * output to the other, hold the difference near one lv threshold, about 0.6 V, so neither
 * output rises much above the sinks' Vgs plus 0.3 V. At balance both see Vsg = 0 and load
 * nothing. lv devices are fine here because these nodes stay within the lv range.
-xclp outn outn outp outp sg13_lv_pmos w=8u l=0.13u
-xcln outp outp outn outn sg13_lv_pmos w=8u l=0.13u
+xclp outn outn outp outp sg13_lv_pmos w=4u l=0.13u
+xcln outp outp outn outn sg13_lv_pmos w=4u l=0.13u
 .ends preamp

@@ -3,34 +3,37 @@
 
 * The five 0 V sources are loop-break points for the stability testbenches, which
 * inject an AC signal in series there. They are plain wires in the layout.
+* as and ad are left to the kit model, which fills them in from w and ng
+* (182 um2 on each pair drain in the simulated netlist).
 
 * input bias, 20 uA constant-gm in
 xmp_ibias ibias ibias vdda vdda sg13_hv_pmos w=10u l=1u ng=1        $ Vsg 1.0 V, gm/ID 5.3 at L 1, hv_pmos tt
-xmp_tail tail ibias vdda vdda sg13_hv_pmos w=160u l=1u ng=8         $ 16 x 20 uA = 320 uA
+xmp_tail tail ibias vdda vdda sg13_hv_pmos w=150u l=1u ng=6         $ 15 x 20 uA = 300 uA
 
 * input pair
-* Weak inversion for gm at the least current: 2.95 mS at tt, gm/ID 18.5
+* Weak inversion for gm at the least current: 2.8 mS at tt, gm/ID 18.9
 * (17.8 at L 0.5 in the hv_pmos tt table). Bulk at vdda keeps one well for pair and tail.
 vloop fb vout dc 0
 xmp_in1 f1 vin tail vdda sg13_hv_pmos w=960u l=0.45u ng=24
 xmp_in2 f2 fb tail vdda sg13_hv_pmos w=960u l=0.45u ng=24
 
 * folding sinks
-* Each sink carries 400 uA, 1.25 times the tail, so a fully steered pair never
-* cuts off a cascode during the MSB step.
+* Each sink carries 400 uA, 1.29 to 1.40 times the tail over the corners, so a
+* fully steered pair never cuts off a cascode during the MSB step. The sinks sit
+* at 0.3 to 0.5 V against 0.76 V on their reference, hence 42 and not 40.
 xmp_sinkref nsink ibias vdda vdda sg13_hv_pmos w=5u l=1u ng=1      $ 10 uA
 xmn_sinkref nsink nsink vss vss sg13_hv_nmos w=8u l=1u ng=1        $ gm/ID 10 at L 1, Vdsat 0.17 V, hv_nmos tt
-xmn_sink1 f1 nsink vss vss sg13_hv_nmos w=320u l=1u ng=16          $ 40 x the reference
-xmn_sink2 f2 nsink vss vss sg13_hv_nmos w=320u l=1u ng=16
+xmn_sink1 f1 nsink vss vss sg13_hv_nmos w=336u l=1u ng=16          $ 42 x the reference
+xmn_sink2 f2 nsink vss vss sg13_hv_nmos w=336u l=1u ng=16
 
-* nmos cascodes, 240 uA
-xmn_casc1 mirror gn1 f1 vss sg13_hv_nmos w=40u l=0.5u ng=4         $ gm/ID 9, Vdsat 0.21 V, small gate for the booster
+* nmos cascodes, 250 uA
+xmn_casc1 mirror gn1 f1 vss sg13_hv_nmos w=40u l=0.5u ng=4         $ gm/ID 8.4, Vdsat 0.22 V, small gate for the booster
 xmn_casc2 vout gn2 f2 vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * pmos sources and cascodes
-* The top pair is a mirror from the left cascode drain. Its Vsg of 1.19 V sits
-* above the booster's 0.77 V by the cascode's Vdsat plus 0.12 V.
-xmp_top1 x1 mirror vdda vdda sg13_hv_pmos w=50u l=1u ng=5          $ gm/ID 3.6 at L 1, hv_pmos tt
+* The top pair is a mirror from the left cascode drain. Its Vsg of 1.23 V sits
+* above the booster's 0.77 V by the cascode's Vdsat plus 0.14 V.
+xmp_top1 x1 mirror vdda vdda sg13_hv_pmos w=50u l=1u ng=5          $ gm/ID 3.3 at L 1, hv_pmos tt
 xmp_top2 x2 mirror vdda vdda sg13_hv_pmos w=50u l=1u ng=5
 xmp_casc1 mirror gp1 x1 vdda sg13_hv_pmos w=50u l=0.5u ng=5
 xmp_casc2 vout gp2 x2 vdda sg13_hv_pmos w=50u l=0.5u ng=5
@@ -43,7 +46,7 @@ xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
 * nmos boost loops
 * The folding node sits at the booster's Vgs less the follower's Vsg. The
 * booster is in strong inversion (gm/ID 4.5 at L 1.5, hv_nmos tt) and the
-* follower in weak inversion (gm/ID 15), which held the node between 0.29 and
+* follower in weak inversion (gm/ID 15), which held the node between 0.30 and
 * 0.49 V over the four corners. The follower has its own well on its source.
 * The two clamp diodes keep the booster output within about a threshold of its
 * input. In normal operation they carry under 0.2% of the booster current.
@@ -81,8 +84,9 @@ xmp_clamp2a c2a c2a x2 x2 sg13_hv_pmos w=0.5u l=1u ng=1
 xmp_clamp2b c2b c2b c2a c2a sg13_hv_pmos w=0.5u l=1u ng=1
 xmp_clamp2c gp2 gp2 c2b c2b sg13_hv_pmos w=0.5u l=1u ng=1
 
-* Five high-gain loops make .op from zero fail its gmin steps. These are hints
-* near the typical point, and the solution found is still the exact one.
+* From zero, .op needed source stepping at tt, so these hints start Newton near
+* the typical point. The solution is still the exact one. At -40 C the full
+* testbenches still fall back to a transient .op, which they check.
 .nodeset v(vout)=0.9 v(fb)=0.9 v(f1)=0.4 v(f2)=0.4 v(fg1)=0.4 v(fg2)=0.4
 + v(sf1)=1.05 v(sf2)=1.05 v(gn1)=1.3 v(gn2)=1.3 v(mirror)=2.1 v(x1)=2.5 v(x2)=2.5
 + v(xg1)=2.5 v(xg2)=2.5 v(gp1)=1.25 v(gp2)=1.25 v(tail)=2.0
