@@ -1,4 +1,5 @@
 # ampsar build and checks
+SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/ampsar.toml
@@ -38,10 +39,16 @@ typical: cosim cells
 test: cosim cells
 	$(PYTHON) -m pytest -q tests
 
+# The codes are read from the run's own records after it ends, so its verdict
+# is repeated as the last line.
 signoff: cosim cells
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run -v $$config || status=1; done; exit $$status
+		name=$$(basename $$config .toml); \
+		signoff run -v $$config 2>&1 | tee build/signoff-$$name.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; done; \
+	$(PYTHON) -m ampsar.codes_report; \
+	for log in build/signoff-*.log; do tail -n 1 $$log; done; exit $$status
 
 # the project's test command
 check: test signoff

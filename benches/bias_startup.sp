@@ -1,28 +1,41 @@
-bias_startup: bias_gen from a supply ramp and from the zero state at full vdda
+bias_startup: bias_gen and its consumers from a supply ramp and from the zero state at full supplies
 
-* supply ramp, 1 us from 0.1 us
+* supplies ramped together, 1 us from 0.1 us
 vramp sr 0 pwl(0 0 0.1u 0 1.1u {vdda})
 xrr sr va 0 rsil w=2u l=3u
+vrampd srd 0 pwl(0 0 0.1u 0 1.1u {vdd})
+xrrd srd vdda_core 0 rsil w=2u l=3u
 xramp ibuf_a iboost_a ipre_a va 0 bias_gen
 
-* full vdda from the start
+* full supplies from the start
 vfull sf 0 {vdda}
 xrf sf vb 0 rsil w=2u l=3u
+vfulld sfd 0 {vdd}
+xrfd sfd vddb_core 0 rsil w=2u l=3u
 xzero ibuf_b iboost_b ipre_b vb 0 bias_gen
 
-* consumers
-vma1 va la1 0
-vma2 va la2 0
-vma3 va la3 0
-xla1 ibuf_a ibuf_a la1 la1 sg13_hv_pmos w=4u l=1u
-xla2 ipre_a ipre_a la2 la2 sg13_hv_pmos w=4u l=1u
-xla3 iboost_a iboost_a la3 la3 sg13_hv_pmos w=4u l=1u
-vmb1 vb lb1 0
-vmb2 vb lb2 0
-vmb3 vb lb3 0
-xlb1 ibuf_b ibuf_b lb1 lb1 sg13_hv_pmos w=4u l=1u
-xlb2 ipre_b ipre_b lb2 lb2 sg13_hv_pmos w=4u l=1u
-xlb3 iboost_b iboost_b lb3 lb3 sg13_hv_pmos w=4u l=1u
+* Consumers: the reference buffer and the preamp, as in the converter while
+* reset holds it tracking (sample high, preamp tail steered off the pair).
+* The 0 V sources between bias_gen and its consumers are the ammeters.
+.subckt bias_consumers ibuf iboost ipre vdda vdd
+vref_src rs 0 0.9
+xrv rs vin 0 rppd w=1u l=3.8u
+xbuf vin vref ibuf iboost vdda 0 ref_buffer
+xdec vref 0 ref_decap
+vcm cs 0 0.45
+xrp cs inp 0 rppd w=2u l=1.5u
+xrn cs inn 0 rppd w=2u l=1.5u
+xls vdd on onb vdd vdda 0 level_shifter
+xpre inp inn outp outn onb ipre vdda 0 preamp
+.ends bias_consumers
+vma1 ibuf_la ibuf_a 0
+vma2 ipre_la ipre_a 0
+vma3 iboost_la iboost_a 0
+xca ibuf_la iboost_la ipre_la va vdda_core bias_consumers
+vmb1 ibuf_lb ibuf_b 0
+vmb2 ipre_lb ipre_b 0
+vmb3 iboost_lb iboost_b 0
+xcb ibuf_lb iboost_lb ipre_lb vb vddb_core bias_consumers
 
 * zero-current state: clamps hold both cores off until 1 us, then release
 vhold hs 0 pwl(0 {vdda} 1u {vdda} 1.01u 0)
@@ -38,7 +51,9 @@ xcl4 xzero.qg holdb vb vb sg13_hv_pmos w=1u l=0.5u
 save i(vma1) i(vma2) i(vma3) i(vmb1) i(vmb2) i(vmb3)
 + @n.xramp.xs4.nsg13_hv_nmos[ids] @n.xramp.xs5.nsg13_hv_nmos[ids] @n.xramp.xs1.nsg13_hv_pmos[ids]
 + @n.xzero.xs4.nsg13_hv_nmos[ids] @n.xzero.xs5.nsg13_hv_nmos[ids]
-tran 5n 20u
+* uic: every node starts at 0 V, the true zero state; the full supplies reach the
+* cells within picoseconds through their rsil, while the clamps hold the cores off.
+tran 5n 20u uic
 
 * final values from the last 2 us
 meas tran fa1 avg i(vma1) from=18u to=20u

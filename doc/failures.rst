@@ -45,3 +45,86 @@ plot, which padded them to the length of the time scale with garbage. The
 record reader refused the file (a value that is not finite), so the run failed
 rather than passing. The codes are now copied to a plot of their own before
 they are written.
+
+Folding node off centre over temperature
+----------------------------------------
+The first sizing of the NMOS boosters and their level-shifting followers put the
+reference buffer's folding node at 0.23 V cold and 0.48 V hot. The follower ran
+in weak inversion, where its Vsg falls by about 1 mV/K, while the booster's Vgs
+rises. A 40 um follower and a 1.5 um long booster brought the node to 0.30 to
+0.49 V over the four corners.
+
+Booster clamp with a forward-biased junction
+--------------------------------------------
+The first low clamp on an NMOS booster was a PMOS diode whose well sat on the
+follower's source. Its drain junction was forward-biased by about 0.4 V and cost
+3 dB of loop gain at 125 C. An NMOS diode replaced it.
+
+Folding sinks short of 1.25 times the tail
+------------------------------------------
+Sinks mirrored at 40 times their reference carried only 1.20 times the tail,
+because they sit at 0.38 V against the reference's 0.76 V. A ratio of 42 and a
+300 uA tail give 1.29 to 1.40 times at every corner.
+
+Boost loop margin at 47 degrees
+-------------------------------
+With 20 uA NMOS boosters the boost loops had 47 degrees of margin, because the
+booster's unity-gain frequency (210 MHz) sat near the folding-node pole. At
+10 uA the margins are 57 to 64 degrees.
+
+AC probe altered to 1 V DC
+--------------------------
+In the boost bench, ``alter @v.x.$probe[acmag]`` set the probe's DC value to
+1 V and broke the operating point, because ``[acmag]`` was read as an index.
+The bench uses ``alter v.x.$probe acmag = 1``.
+
+Loop gain with floating top plates
+----------------------------------
+Measuring the buffer's loop gain with the top plates floating left the operating
+point nearly singular, and a 1 Tohm shunt that fixed ss_hot broke ff_cold. The
+loop bench measures while tracking, which gave 5 to 6 degrees less margin than
+the floating state in the runs where both converged.
+
+No start-up branch: the zero state exists
+-----------------------------------------
+bias_startup was run once, outside CI, on a copy of bias_gen with both start-up
+injectors removed. At tt ibuf stayed at 59 pA after the 1 us supply ramp instead
+of 19.7 uA, and at 0.8 pA after the zero-state clamps were released, so the
+zero-current state exists and the core stays there without help. Measured
+against its own final value, that run still reported settle times of 18 and
+15 us. The bench now prints no settle_us when any output ends below 1 uA.
+
+Start-up injector deadlock at -40 C
+-----------------------------------
+The first injector of the bias generator's second core pulled the PMOS gate
+straight to vss. That took away the drain-source voltage of the device that
+lifts the resistor node, so the start-up node stayed high at -40 C and the
+injector stayed on. Injecting into the resistor node fixed it.
+
+Start-up overshoot into the preamp
+----------------------------------
+Start-up injectors with L = 2 um drove ipre to 4.6 to 11 times its final value
+during start-up, which pushed the preamp outputs to 1.6 to 2.8 V. With
+L = 10 um the overshoot on a supply ramp is 1.17 to 1.44 times, and settling
+still takes 0.83 us or less.
+
+Preamp output clamp that killed the gain
+----------------------------------------
+With the pair fully steered, one preamp output rose to 1.5 V or more, because the
+loads absorb only half the tail at a sane voltage. A replica-referenced PMOS
+clamp to vss loaded the outputs at balance and cut the gain from 10.6 to 1.8.
+Two lv PMOS, each a diode between the outputs, limit only the differential swing
+and leave the balanced point alone.
+
+SR latch loading the StrongARM
+------------------------------
+A NAND SR latch hung directly on the StrongARM's output nodes loaded them
+according to its held state, which gave more than 5 mV of state-dependent
+offset at the latch input. Inverters between the two fixed it.
+
+Slow offset search
+------------------
+The first offset search used ``alterparam``, ``reset`` and a new operating
+point for each bisection step. It took 10 to 16 s a sample and met convergence
+failures. A single transient that stops, changes the inputs and resumes takes
+about 6 s a sample.
