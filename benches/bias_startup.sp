@@ -7,10 +7,10 @@ vrampd srd 0 pwl(0 0 0.1u 0 1.1u {vdd})
 xrrd srd vdda_core 0 rsil w=2u l=3u
 xramp ibuf_a iboost_a ipre_a va 0 bias_gen
 
-* full supplies from the start
-vfull sf 0 {vdda}
+* full supplies within 10 ns, long before the clamps let go at 1 us
+vfull sf 0 pwl(0 0 10n {vdda})
 xrf sf vb 0 rsil w=2u l=3u
-vfulld sfd 0 {vdd}
+vfulld sfd 0 pwl(0 0 10n {vdd})
 xrfd sfd vddb_core 0 rsil w=2u l=3u
 xzero ibuf_b iboost_b ipre_b vb 0 bias_gen
 
@@ -51,9 +51,10 @@ xcl4 xzero.qg holdb vb vb sg13_hv_pmos w=1u l=0.5u
 save i(vma1) i(vma2) i(vma3) i(vmb1) i(vmb2) i(vmb3)
 + @n.xramp.xs4.nsg13_hv_nmos[ids] @n.xramp.xs5.nsg13_hv_nmos[ids] @n.xramp.xs1.nsg13_hv_pmos[ids]
 + @n.xzero.xs4.nsg13_hv_nmos[ids] @n.xzero.xs5.nsg13_hv_nmos[ids]
-* uic: every node starts at 0 V, the true zero state; the full supplies reach the
-* cells within picoseconds through their rsil, while the clamps hold the cores off.
-tran 5n 20u uic
+* Both cases start from supplies at 0 V, so the operating point is the
+* zero state; the second case has full supplies within 10 ns while the clamps
+* hold its cores off.
+tran 5n 20u
 
 * final values from the last 2 us
 meas tran fa1 avg i(vma1) from=18u to=20u

@@ -128,3 +128,15 @@ The first offset search used ``alterparam``, ``reset`` and a new operating
 point for each bisection step. It took 10 to 16 s a sample and met convergence
 failures. A single transient that stops, changes the inputs and resumes takes
 about 6 s a sample.
+
+bias_startup with the real consumers
+------------------------------------
+bias_startup first loaded the generator with bare PMOS diodes and ramped vdda
+alone, so it neither loaded the generator with its real next stages nor used
+the core supply that the converter's start-up depends on. With the reference
+buffer, the preamp and its level shifter as loads, the operating point at full
+supplies no longer converged, and starting every node at 0 V with ``uic`` under
+full supplies stopped at ss_hot and ff_cold with a time step too small at 50 ps.
+Both cases now start from supplies at 0 V, the second reaching full supplies in
+10 ns while its clamps hold the cores off, and the bench runs at all four
+corners.

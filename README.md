@@ -29,7 +29,57 @@ loop, so its loop gain keeps its margin when hot and at low supply.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-24 on the commit that adds this table
+(`make check`, `signoff run` at the four corners). Every block is simulated from
+its hand-written schematic with estimated wire loads; nothing is drawn or
+extracted yet, so the rows that the specification sets on extracted netlists are
+met on the schematic only. Each figure is the worst over the corners (tt; ss at
+125 C and -40 C with 1.08/2.97 V; ff at -40 C with 1.32/3.63 V).
+
+| row | limit | figure | worst at | from |
+|---|---|---|---|---|
+| buffer DC loop gain | 85 dB or more (95 stretch) | 91.8 dB | ss_hot | schematic |
+| buffer phase margin into the DAC and decap | 55 deg or more | 70.5 deg | ff_cold | schematic |
+| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.33 mV | ss_hot | schematic |
+| boost loop phase margin, each of four | 45 deg or more | 56.9 deg | ff_cold | schematic |
+| comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.96 mV | ss_hot | schematic |
+| comparator offset sigma at 0.9 V, 30 samples | 3 mV or less | 2.92 mV | ss_hot | schematic |
+| comparator noise, an estimate from .noise | 211 uV or less | 172 uV | ss_hot | schematic |
+| bias start-up from a ramp and from the zero state | 2 us or less | 0.82 us | ss_hot | schematic |
+| start-up branch current once started | 0.1% or less | 7e-6 % | ss_hot | schematic |
+| eight codes in order | met | met at every corner | | schematic |
+| distance from the best-fit line | 2 LSB or less | 0.42 LSB | tt | schematic |
+| gain error | within 2% | +1.81% | tt | schematic |
+| power from both supplies at 2 MS/s | 4 mW or less at tt | 3.38 mW | tt | schematic |
+| peak voltage on lv nets from power-up on | 1.5 V or less | 1.32 V | ff_cold | schematic |
+| buffer folding node | 0.25 to 0.55 V | 0.30 to 0.49 V | ss_cold, ss_hot | schematic |
+| sink and NMOS cascode Vds - Vdsat | 50 mV or more | 128 mV | ss_hot | schematic |
+| SNDR at 0.9 of full scale | 58 dB or more (60 stretch) | not built yet | | model |
+| model against transistors on the eight codes | 1 LSB or less | not built yet | | model |
+
+The stretch row on loop gain is missed at ss_hot (91.8 against 95 dB). The
+comparator offset meets its row with little margin, because the kit's length
+mismatch of the hv PMOS pair adds to its threshold mismatch. Several benches at
+ss_cold and the converter from ramped supplies reach their operating point only
+through ngspice's transient fallback; the reference-buffer benches check the
+buffer's offset and the switch state after it.
+
+The eight codes of the same run:
+
+| input (mV) | ideal | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| -800 | 56 | 48 | 49 | 49 | 48 |
+| -550 | 199 | 193 | 194 | 194 | 193 |
+| -300 | 341 | 338 | 338 | 338 | 338 |
+| -100 | 455 | 454 | 454 | 454 | 454 |
+| 0 | 511/512 | 512 | 512 | 511 | 512 |
+| 200 | 625 | 627 | 627 | 627 | 627 |
+| 450 | 768 | 772 | 772 | 771 | 772 |
+| 750 | 938 | 946 | 945 | 945 | 946 |
+
+The slope is above the ideal because the top-plate parasitics (the preamp pair,
+the switches and the wiring) attenuate the DAC steps while the sampled input
+keeps its full size, so every code lies a little further from mid-scale.
 
 ## Getting started
 
@@ -55,7 +105,25 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which lists every row not met yet with its figure or reason and
 every part of the design not built yet.
 
-BENCH_TABLE
+Each bench runs at every corner; the times below are one run at tt on one
+thread, measured with `signoff sim` while designing.
+
+| bench | what it runs | time at tt | budget |
+|---|---|---|---|
+| adc_dc | the converter from ramped supplies on eight DC inputs | 4.7 to 5.1 min | 10 min |
+| comp_offset | preamp and latch on one lumped cap_cmim a side, bisection, 30 samples | 6.2 s a sample | 10 s a sample |
+| comp_noise | .noise of the preamp at both common modes | 3.6 s | 30 s |
+| refbuf_loop | buffer loop broken, real DAC, drivers, decap and bias | 1.5 s | 30 s |
+| refbuf_boost | each boost loop broken in turn | 1.9 s | 30 s |
+| refbuf_step | track, sample, MSB step from a real driver | 9.2 s | 30 s |
+| bias_startup | supply ramp and zero state, with the generator's consumers | 10 to 12 s | 30 s |
+
+The whole of `.ci/run` took 7 minutes on 8 cores (34 CPU-minutes) in the run that
+made the table above.
+
+One fault is planted: `tests/faults/booster_positive_feedback.patch` crosses the
+inputs of the two PMOS boosters of the reference buffer, and signoff checks that
+buffer_settling then fails.
 
 ## Layout of the repository
 
