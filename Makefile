@@ -35,6 +35,7 @@ cells/cap_dac.sp: tools/gen_cap_dac.py
 # the converter at typical on the eight inputs
 typical: cosim cells
 	signoff sim $(SIGNOFF_CONFIG) adc_dc --corner tt
+	$(PYTHON) -m ampsar.codes_report build/signoff/ampsar.sim.adc_dc/spec/adc_dc tt
 
 test: cosim cells
 	$(PYTHON) -m pytest -q tests

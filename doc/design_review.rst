@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through the plan by hand (headroom, range, stability
-and start-up at the worst corner, the logic's sequences, the CPU time of the
-longest run) and reported only faults they could show. A second reading of the
-plan and the specification added cases C1 and C2, found by reading, with no
-simulation. Every fix below is in the plan the design follows.
+Before design work the plan was checked by working concrete cases through it
+by hand: headroom, range, stability and start-up at the worst corner, the
+logic's sequences and the CPU time of the longest run. Only faults that a
+failing case shows are listed. Cases C1 and C2 came from a second reading of the
+plan and the specification, with no simulation. Every fix below is in the plan
+that the design follows.
 
 .. list-table::
    :header-rows: 1

@@ -85,7 +85,8 @@ keeps its full size, so every code lies a little further from mid-scale.
 
 The machine needs the tools that the chip image provides (ngspice 45, Verilator,
 the IHP SG13G2 kit under `PDK_ROOT`) and the `signoff` command. `make setup` installs
-the Debian and PyPI packages that the build and the tests use.
+the Debian packages (make, g++, rsync, patch) and the PyPI packages (numpy, pytest)
+that the build and the tests use; every one of them is served as named.
 
 | command | what it does |
 |---|---|
