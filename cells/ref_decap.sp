@@ -3,8 +3,9 @@
 
 * ten 18.2 um square cap_cmim of 0.50 pF each
 * 5 pF is the low end of the settling trade. A larger decap lowers the MSB
-* droop but slows the linear part by more than it saves: with 10 pF the error
-* 18 ns after the step rose from 0.23 to 2.5 mV at ss_hot.
+* droop but slows the linear part by more than it saves: refbuf_step at ss_hot
+* gave 2.46 mV with 10 pF against 0.33 mV with 5 pF. The budget script picks
+* 5 pF too, as the smallest decap whose droop stays in the pair's linear range.
 xc0 vref vss cap_cmim w=18.2u l=18.2u
 xc1 vref vss cap_cmim w=18.2u l=18.2u
 xc2 vref vss cap_cmim w=18.2u l=18.2u
