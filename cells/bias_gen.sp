@@ -18,23 +18,23 @@ xd1 nc nc nd vss sg13_hv_nmos w=4u l=2u          $ same density as xn6, cascode 
 xd2 nd nd vss vss sg13_hv_nmos w=4u l=2u
 
 * threshold-referenced core, Vgs/R
-xq3 qd qg vdda vdda sg13_hv_pmos w=8u l=8u
-xq4 qg qg vdda vdda sg13_hv_pmos w=8u l=8u
+xq3 qd qg vdda vdda sg13_hv_pmos w=8u l=8u       $ long L against CLM, as xp1
+xq4 qg qg vdda vdda sg13_hv_pmos w=8u l=8u       $ 1:1 with xq3
 xc1 qd nc a1 vss sg13_hv_nmos w=8u l=2u          $ xm1 drain near vx, matches the xo8 mirror
 xm1 a1 vx vss vss sg13_hv_nmos w=8u l=2u         $ 5.3 uA at vx of 0.74 V, tt
-xm2 qg qd vx vss sg13_hv_nmos w=8u l=2u
+xm2 qg qd vx vss sg13_hv_nmos w=8u l=2u          $ source follower that holds vx at xm1's Vgs
 xr2 vx vss vss rppd w=0.5u l=280u                $ 145 kohm
 
 * start-up
 * st is pulled up while either core is off and pulled down once both run. The injectors
 * then see Vgs near 0 and carry only leakage.
 xs1 st vss vdda vdda sg13_hv_pmos w=0.5u l=100u  $ weak pull-up, 0.46 uA at tt
-xs2 st ng sd vss sg13_hv_nmos w=8u l=1u
-xs3 sd vx vss vss sg13_hv_nmos w=8u l=1u
+xs2 st ng sd vss sg13_hv_nmos w=8u l=1u          $ conducts once core 1 runs, wide against the pull-up
+xs3 sd vx vss vss sg13_hv_nmos w=8u l=1u         $ in series, so st falls only when core 2 runs too
 xs4 pg st vss vss sg13_hv_nmos w=0.5u l=10u      $ injector, core 1, long to limit overshoot
 xs5 qg st vx vss sg13_hv_nmos w=0.5u l=10u       $ injector, core 2, into xr2 so xm2 keeps its Vds
 
-* ibuf, 4 units
+* ibuf, 4 units of the 5 uA branch, cascoded from nc
 xk1 ibuf nc b1 vss sg13_hv_nmos w=8u l=2u
 xk2 ibuf nc b1 vss sg13_hv_nmos w=8u l=2u
 xk3 ibuf nc b1 vss sg13_hv_nmos w=8u l=2u
@@ -44,7 +44,7 @@ xo2 b1 ng vss vss sg13_hv_nmos w=8u l=2u
 xo3 b1 ng vss vss sg13_hv_nmos w=8u l=2u
 xo4 b1 ng vss vss sg13_hv_nmos w=8u l=2u
 
-* ipre, 2 units
+* ipre, 2 units of the 5 uA branch, cascoded from nc
 xk5 ipre nc b2 vss sg13_hv_nmos w=8u l=2u
 xk6 ipre nc b2 vss sg13_hv_nmos w=8u l=2u
 xo5 b2 ng vss vss sg13_hv_nmos w=8u l=2u
