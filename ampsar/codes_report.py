@@ -1,4 +1,4 @@
-"""Prints the converter's eight codes at each corner that the last sign-off run simulated."""
+"""Prints the converter's eight codes at each corner that a sign-off run simulated."""
 import pathlib
 import sys
 
@@ -7,26 +7,40 @@ from ampsar.adc_dc_post import INPUTS
 from ampsar.kit import CORNERS
 
 
-def main(run_folder="build/signoff/ampsar/spec/adc_dc", *corners):
-    folder = pathlib.Path(run_folder)
-    corners = corners or tuple(CORNERS)
-    print(f"Converter codes from {folder} (transistors, schematic)")
-    print(f"{'input mV':>10}" + "".join(f"{corner:>9}" for corner in corners))
-    columns = {}
+def read_columns(folder, corners):
+    """The record of each corner; a corner without a readable record is returned apart."""
+    columns, missing = {}, {}
     for corner in corners:
         try:
             columns[corner] = measure.read_record(folder / corner / "adc_dc_codes.txt",
                                                   columns=2, rows=INPUTS)
         except measure.RecordError as error:
-            print(f"{corner}: no codes ({error})")
-    if not columns:
-        return
+            missing[corner] = str(error)
+    return columns, missing
+
+
+def table(columns, corners):
     inputs = next(iter(columns.values()))[:, 0]
+    yield f"{'input mV':>10}" + "".join(f"{corner:>9}" for corner in corners)
     for row, value in enumerate(inputs):
         cells = "".join(f"{int(columns[c][row, 1]):>9}" if c in columns else f"{'-':>9}"
                         for c in corners)
-        print(f"{value * 1e3:>10.1f}{cells}")
+        yield f"{value * 1e3:>10.1f}{cells}"
+
+
+def main(run_folder="build/signoff/ampsar/spec/adc_dc", *corners):
+    folder = pathlib.Path(run_folder)
+    corners = corners or tuple(CORNERS)
+    columns, missing = read_columns(folder, corners)
+    print(f"Converter codes from {folder} (transistors, schematic)")
+    if columns:
+        for line in table(columns, corners):
+            print(line)
+    for corner, reason in missing.items():
+        print(f"{corner}: no codes ({reason})")
+    # A corner without codes is a converter run that did not finish.
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    sys.exit(main(*sys.argv[1:]))

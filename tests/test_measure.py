@@ -144,3 +144,34 @@ def test_adc_dc_record_with_a_fractional_code_fails(tmp_path):
     (tmp_path / "rec.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.RecordError):
         adc_dc_post.figures(tmp_path / "rec.txt")
+
+
+# the codes report
+
+def write_codes(folder, corner, codes):
+    inputs = [-0.8, -0.55, -0.3, -0.1, 0.0, 0.2, 0.45, 0.75]
+    (folder / corner).mkdir(parents=True)
+    lines = [f"{i} {v} {i} {c}" for i, (v, c) in enumerate(zip(inputs, codes))]
+    (folder / corner / "adc_dc_codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_codes_report_prints_each_corner(tmp_path, capsys):
+    from ampsar import codes_report
+    write_codes(tmp_path, "tt", [48, 193, 338, 454, 512, 627, 772, 946])
+    write_codes(tmp_path, "ss_hot", [49, 194, 338, 454, 512, 627, 772, 945])
+    assert codes_report.main(str(tmp_path), "tt", "ss_hot") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split() == ["-800.0", "48", "49"]
+    assert lines[-1].split() == ["750.0", "946", "945"]
+
+
+def test_codes_report_fails_on_a_missing_corner(tmp_path, capsys):
+    from ampsar import codes_report
+    write_codes(tmp_path, "tt", [48, 193, 338, 454, 512, 627, 772, 946])
+    assert codes_report.main(str(tmp_path), "tt", "ss_cold") == 1
+    assert "ss_cold: no codes" in capsys.readouterr().out
+
+
+def test_codes_report_fails_with_no_run(tmp_path):
+    from ampsar import codes_report
+    assert codes_report.main(str(tmp_path / "absent"), "tt") == 1
