@@ -1,5 +1,6 @@
 """Measurements shared by the converter's benches."""
 import math
+import re
 import pathlib
 
 import numpy as np
@@ -115,3 +116,60 @@ def sndr_db(codes):
     if error <= 0:
         raise ValueError("the record has no error power; SNDR is unbounded")
     return float(10.0 * math.log10(signal / error))
+
+
+def read_rows(path):
+    """A sign-off run's values.csv: {row: {corner: [values]}}; a missing or garbled file raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise RecordError(f"{path}: not a table of row, where and value")
+    rows = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields (garbled table)")
+        try:
+            value = float(fields[2])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: a value is not finite")
+        rows.setdefault(fields[0], {}).setdefault(fields[1], []).append(value)
+    return rows
+
+
+def read_printed(log, name):
+    """Every value that a deck printed as `name = number` in its log, in order."""
+    log = pathlib.Path(log)
+    if not log.is_file():
+        raise RecordError(f"{log}: no such log")
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
+    values = []
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+        found = pattern.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found.group(1))
+        except ValueError:
+            raise RecordError(f"{log}:{number}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{log}:{number}: {name} is not finite")
+        values.append(value)
+    if not values:
+        raise RecordError(f"{log}: no {name} printed")
+    return values
+
+
+def read_printed_by_corner(bench_folder, name):
+    """read_printed for each corner's run.log under one bench's folder of a sign-off run."""
+    bench_folder = pathlib.Path(bench_folder)
+    if not bench_folder.is_dir():
+        raise RecordError(f"{bench_folder}: no runs of this bench")
+    corners = sorted(folder for folder in bench_folder.iterdir() if folder.is_dir())
+    if not corners:
+        raise RecordError(f"{bench_folder}: no runs of this bench")
+    return {folder.name: read_printed(folder / "run.log", name) for folder in corners}

@@ -175,3 +175,54 @@ def test_codes_report_fails_on_a_missing_corner(tmp_path, capsys):
 def test_codes_report_fails_with_no_run(tmp_path):
     from ampsar import codes_report
     assert codes_report.main(str(tmp_path / "absent"), "tt") == 1
+
+
+# figures of a sign-off run
+
+def test_rows_are_grouped_by_row_and_corner(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n"
+                     "gain_error,tt,1.81,%,schematic\n"
+                     "comparator_noise,ss_hot,1.72e-4,uV,schematic\n"
+                     "comparator_noise,ss_hot,1.51e-4,uV,schematic\n")
+    rows = measure.read_rows(table)
+    assert rows["gain_error"] == {"tt": [1.81]}
+    assert rows["comparator_noise"]["ss_hot"] == pytest.approx([1.72e-4, 1.51e-4])
+
+
+@pytest.mark.parametrize("text", ["", "corner,value\ntt,1\n", "row,where,value\ngain_error,tt,x\n",
+                                  "row,where,value\ngain_error\n"])
+def test_garbled_rows_fail(tmp_path, text):
+    table = tmp_path / "values.csv"
+    table.write_text(text)
+    with pytest.raises(measure.RecordError):
+        measure.read_rows(table)
+
+
+def test_printed_figures_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27\n"
+                   "tau_mid_ns = 8.1555e-01\n"
+                   "f_unity             =  8.061117e+07\n"
+                   "tau_mid_ns_other = 3\n"
+                   "tau_mid_ns = -2.5\n")
+    assert measure.read_printed(log, "tau_mid_ns") == [0.81555, -2.5]
+    assert measure.read_printed(log, "f_unity") == [8.061117e7]
+
+
+@pytest.mark.parametrize("text", ["nothing here\n", "tau_mid_ns = nan\n", "tau_mid_ns = 1.2.3\n"])
+def test_printed_figure_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(measure.RecordError):
+        measure.read_printed(log, "tau_mid_ns")
+
+
+def test_printed_figures_by_corner(tmp_path):
+    for corner, value in (("tt", 0.8), ("ss_hot", 1.4)):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "run.log").write_text(f"tau_mid_ns = {value}\n")
+    assert measure.read_printed_by_corner(tmp_path, "tau_mid_ns") == {"ss_hot": [1.4],
+                                                                       "tt": [0.8]}
+    with pytest.raises(measure.RecordError):
+        measure.read_printed_by_corner(tmp_path / "absent", "tau_mid_ns")
