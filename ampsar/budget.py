@@ -36,6 +36,7 @@ TERMS = {
     "buffer settling": (0.15, 0.08),
     "capacitor mismatch": (0.12, 0.06),
     "switch tracking": (0.10, 0.07),
+    "decision error": (0.10, 0.05),
 }
 
 # sizing assumptions, used only where no run has measured the block yet
