@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/ampsar.toml
 
-.PHONY: all setup gmid budget cells test typical signoff check clean
+.PHONY: all setup gmid budget cells test typical signoff check crossings clean
 
 all: cosim cells
 
@@ -56,6 +56,32 @@ signoff: cosim cells
 
 # the project's test command
 check: test signoff
+
+# Crossings of the specification's ranges that CI leaves out. The configuration
+# sits outside signoff/ so that CI never runs it. Each corner is a run of its own,
+# so that signoff prints its verdict of every row there. A missed row makes
+# signoff sim exit 1, which is a result here, and a run that breaks off leaves a
+# log without its closing line, on which the page writer stops.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_OUT := build/crossings
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := refbuf_loop refbuf_boost refbuf_step comp_noise comp_offset \
+	bias_startup adc_dc
+JOBS ?= 2
+
+crossings: cosim cells
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	git describe --always --dirty > $(CROSSINGS_OUT)/commit 2>/dev/null || \
+		echo unknown > $(CROSSINGS_OUT)/commit
+	for corner in $(CROSSING_CORNERS); do \
+		signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+			--out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+		echo "$$corner: $$(tail -n 1 $(CROSSINGS_OUT)/$$corner.log)"; done
+	$(PYTHON) -m ampsar.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) \
+		--corners "$(CROSSING_CORNERS)" --benches "$(CROSSING_BENCHES)" \
+		--command "make crossings" --commit "$$(cat $(CROSSINGS_OUT)/commit)" \
+		--out doc/crossings.rst
 
 clean:
 	rm -rf build
