@@ -27,8 +27,12 @@ xmn_sink1 f1 nsink vss vss sg13_hv_nmos w=336u l=1u ng=16          $ 42 x the re
 xmn_sink2 f2 nsink vss vss sg13_hv_nmos w=336u l=1u ng=16
 
 * nmos cascodes, 250 uA
-xmn_casc1 mirror gn1 f1 vss sg13_hv_nmos w=40u l=0.5u ng=4         $ gm/ID 8.4, Vdsat 0.22 V, small gate for the booster
-xmn_casc2 vout gn2 f2 vss sg13_hv_nmos w=40u l=0.5u ng=4
+* At 125 C with bcs resistors they carry 390 uA under a 0.51 V folding node, so
+* Vdsat sets the width: 50 um leaves casc2 0.10 V of headroom there. 80 um left
+* 0.14 V, but its gate slowed the booster and the MSB step error at ss_hot rose
+* from 0.33 to 0.60 mV.
+xmn_casc1 mirror gn1 f1 vss sg13_hv_nmos w=50u l=0.5u ng=5         $ gm/ID 9.3, Vdsat 0.20 V, hv_nmos tt
+xmn_casc2 vout gn2 f2 vss sg13_hv_nmos w=50u l=0.5u ng=5
 
 * pmos sources and cascodes
 * The top pair is a mirror from the left cascode drain. Its Vsg of 1.23 V sits
@@ -45,23 +49,26 @@ xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
 
 * nmos boost loops
 * The folding node sits at the booster's Vgs less the follower's Vsg. The
-* booster is in strong inversion (gm/ID 4.5 at L 1.5, hv_nmos tt) and the
-* follower in weak inversion (gm/ID 15), which held the node between 0.30 and
-* 0.49 V over the four corners. The follower has its own well on its source.
+* follower's Vsg falls by about 1.1 mV/K in weak inversion, and the booster's Vgs
+* rises with the bias current, which bcs resistors raise by a quarter. Both push
+* the node up when hot, to 0.55 V at ss with bcs. A wider booster follows the
+* current less and a wider follower lifts the cold end, which holds the node
+* between 0.28 and 0.51 V over the sign-off corners and their crossings.
+* The follower has its own well on its source.
 * The two clamp diodes keep the booster output within about a threshold of its
 * input. In normal operation they carry under 0.2% of the booster current.
 vboostn1 fg1 f1 dc 0
 xmp_fsrc1 sf1 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
-xmp_fol1 vss fg1 sf1 sf1 sg13_hv_pmos w=40u l=0.5u ng=4
-xmn_boost1 gn1 sf1 vss vss sg13_hv_nmos w=1.5u l=1.5u ng=1
+xmp_fol1 vss fg1 sf1 sf1 sg13_hv_pmos w=70u l=0.5u ng=7            $ gm/ID 18, weak inversion
+xmn_boost1 gn1 sf1 vss vss sg13_hv_nmos w=2u l=1.5u ng=1           $ gm/ID 5.1, Vgs 0.99 V, hv_nmos tt
 xmp_bload1 gn1 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
 xmn_clamphi1 gn1 gn1 sf1 vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmn_clamplo1 sf1 sf1 gn1 vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 vboostn2 fg2 f2 dc 0
 xmp_fsrc2 sf2 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
-xmp_fol2 vss fg2 sf2 sf2 sg13_hv_pmos w=40u l=0.5u ng=4
-xmn_boost2 gn2 sf2 vss vss sg13_hv_nmos w=1.5u l=1.5u ng=1
+xmp_fol2 vss fg2 sf2 sf2 sg13_hv_pmos w=70u l=0.5u ng=7
+xmn_boost2 gn2 sf2 vss vss sg13_hv_nmos w=2u l=1.5u ng=1
 xmp_bload2 gn2 iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
 xmn_clamphi2 gn2 gn2 sf2 vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmn_clamplo2 sf2 sf2 gn2 vss sg13_hv_nmos w=0.5u l=1u ng=1
