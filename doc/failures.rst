@@ -140,3 +140,23 @@ full supplies stopped at ss_hot and ff_cold with a time step too small at 50 ps.
 Both cases now start from supplies at 0 V, the second reaching full supplies in
 10 ns while its clamps hold the cores off, and the bench runs at all four
 corners.
+
+Cascode headroom at 125 C with bcs resistors
+--------------------------------------------
+At ss, 125 C and 1.08/2.97 V with bcs resistors, a crossing that CI does not run,
+the reference buffer's folding node sat at 0.546 V and the output NMOS cascode
+kept only 38 mV above Vdsat, with the loop gain down to 87.0 dB. The bcs resistors
+raise every bias current by about a quarter, which lifts the boosters' Vgs, while
+the followers' Vsg falls when hot. Boosters of 2 um, followers of 70 um and
+cascodes of 50 um hold the node between 0.28 and 0.51 V and leave the cascode
+0.10 V of headroom there. Cascodes of 80 um gave more headroom but slowed the
+boosters, and the MSB step error at ss_hot rose from 0.33 to 0.60 mV.
+
+Buffer loop gain lost to driver leakage at ff, 125 C, 1.08 V
+------------------------------------------------------------
+At ff, 125 C and 1.08/2.97 V the buffer's loop gain is 77.1 dB against 85 dB. The
+output PMOS of the DAC drivers have their sources on vref and their gates only
+0.18 V above it, on vdd, so their subthreshold current follows vref and loads it
+with 0.36 uS (2.8 Mohm). With the drivers' gates held at 1.32 V, the same bench
+gives 91.7 dB. Against that load the buffer would need more than twice its pair's 3.1 mS,
+so the fix belongs in the drivers and this case stays open until they change.

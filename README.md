@@ -94,6 +94,7 @@ that the build and the tests use; every one of them is served as named.
 | `make setup check` | runs the Python tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; this is what `.ci/run` calls |
 | `make gmid` | gm/ID tables of the lv and hv devices at the four corners, into `build/gmid/` |
 | `make budget` | prints the error budget and the block targets it sets |
+| `make crossings JOBS=2` | runs the shortest bench of each block at the four crossings of the supply, temperature and passive ranges that CI leaves out, and writes `doc/crossings.rst` from signoff's output |
 | `signoff sim signoff/ampsar.toml BENCH --corner tt` | one bench at one corner |
 
 ## Sign-off
@@ -137,4 +138,5 @@ buffer_settling then fails.
 | `ampsar/` | gm/ID tables, the error budget, the measurements of the benches |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked rows and the pending list |
-| `doc/` | the design review table and the failures met on the way |
+| `crossings/` | the crossing corners, a configuration outside `signoff/` that CI does not run |
+| `doc/` | the design review table, the failures met on the way and the crossing runs |
