@@ -101,8 +101,6 @@ ASARO [valid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d d
 + sar_bridge_out
 
 * estimated wire loads
-XW_top_p top_p vss cparasitic c=5f
-XW_top_n top_n vss cparasitic c=5f
 XW_vref vref vss cparasitic c=60f
 XW_on on vss cparasitic c=30f
 XW_onb onb vss cparasitic c=40f
