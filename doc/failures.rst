@@ -159,4 +159,15 @@ output PMOS of the DAC drivers have their sources on vref and their gates only
 0.18 V above it, on vdd, so their subthreshold current follows vref and loads it
 with 0.36 uS (2.8 Mohm). With the drivers' gates held at 1.32 V, the same bench
 gives 91.7 dB. Against that load the buffer would need more than twice its pair's 3.1 mS,
-so the fix belongs in the drivers and this case stays open until they change.
+so the fix belongs in the drivers.
+
+Three changes to the output PMOS were tried, each with refbuf_loop at ff_hot_low and
+refbuf_step at ss_hot. A longer channel at the same on-resistance (L of 0.2, 0.26
+and 0.3 um) gave 85.1, 86.3 and 87.6 dB, but the slower bottom-plate edge doubled
+the MSB step's error at ss_hot with the 2.4 um array of the time, from 0.32 to
+between 0.60 and 0.68 mV. Two devices in series at twice the width gave 82.8 dB. The n-well on vdd instead of vref, a
+reverse body bias of 0.18 V, gave 81.1 dB, and with L of 0.16 um 85.9 dB, but with
+the 2.6 um array that leaves the MSB step's error at 0.84 mV against 0.88 mV (0.57 mV
+with the drivers as they are). None holds both rows with margin, so the drivers are
+unchanged and the row crossing_loop_gain in signoff/buffer_crossings.toml stays
+listed in signoff/pending with its figure.
