@@ -171,3 +171,28 @@ the 2.6 um array that leaves the MSB step's error at 0.84 mV against 0.88 mV (0.
 with the drivers as they are). None holds both rows with margin, so the drivers are
 unchanged and the row crossing_loop_gain in signoff/buffer_crossings.toml stays
 listed in signoff/pending with its figure.
+
+Gain error against an unfounded wire estimate
+---------------------------------------------
+The first cut carried 15 fF of top-plate wiring a side, 10 fF in the array and
+5 fF in the top level, with no derivation, and its gain error was +1.81% at tt
+against 2%. Each fF to a fixed node adds about 0.02% there. The estimate is now
+worked out in ``tools/gen_cap_dac.py`` from a floorplan of the array (16 by 32
+units in a dummy ring, a TopMetal1 strip down every column, a spine and a trunk
+to the switch and the preamp) and the kit's extraction capacitances. It gives
+123.8 fF over the array's own bottom plates, which the netlist spreads over the
+bits by weight, and 28.8 fF to fixed nodes. The top level's 5 fF are dropped,
+because the trunk is in the generator. The margin was bought with a larger unit,
+2.6 um instead of 2.4 um (C_T 5.40 pF a side), and with the switch change below.
+adc_dc then gave 1.38 to 1.56% at ff_cold, ss_cold and ss_hot and 1.49% at tt.
+
+Switch charge that follows the input
+------------------------------------
+With a fast gate edge the NMOS sampling switch left part of its channel charge on
+the top plate, and the part depended on the input, which adds to the gain error:
++0.25% of slope over +-0.8 V at tt and +0.44% at ff_cold. 33 kohm of rppd in the
+gate path slows the edge near turn-off, so most of the charge returns into the
+low-impedance input, and the slope error falls to 0.00% and -0.16%. The slower
+gate then fell after the preamp enable, which the three-inverter delay of the
+level shifter no longer covered. An RC of 54 kohm into 86 fF now holds the enable
+back until 3.9 ns (ff_cold) to 7.1 ns (ss_hot) after the sampling edge.
