@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/ampsar.toml
 
-.PHONY: all setup gmid budget cells test typical signoff check crossings clean
+.PHONY: all setup gmid budget cells test typical signoff check crossings offset100 clean
 
 all: cosim cells
 
@@ -82,6 +82,17 @@ crossings: cosim cells
 		--corners "$(CROSSING_CORNERS)" --benches "$(CROSSING_BENCHES)" \
 		--command "make crossings" --commit "$$(cat $(CROSSINGS_OUT)/commit)" \
 		--out doc/crossings.rst
+
+# The comparator offset from 100 samples at each corner, run once outside CI; CI's row
+# takes 30. Each corner's verdict is kept in its log.
+OFFSET_CORNERS := tt ss_hot ss_cold ff_cold
+offset100: cosim cells
+	mkdir -p build/offset100
+	for corner in $(OFFSET_CORNERS); do \
+		signoff sim $(SIGNOFF_CONFIG) comp_offset --corner $$corner --samples 100 -j $(JOBS) \
+			--out build/offset100/$$corner > build/offset100/$$corner.log 2>&1; \
+		grep '^row' build/offset100/$$corner.log || { tail -n 5 build/offset100/$$corner.log; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

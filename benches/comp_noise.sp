@@ -30,7 +30,6 @@ vclk sclk 0 0
 xrclk sclk clk 0 rppd w=1u l=4u
 xpre top_p top_n pre_p pre_n en ipre vdda 0 preamp
 xlat pre_p pre_n clk outp outn vdd 0 latch
-.nodeset v(outp)={vdd} v(outn)=0
 
 .control
 foreach cm 0.45 0.9

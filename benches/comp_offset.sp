@@ -26,8 +26,9 @@ xrclk sclk clk 0 rppd w=1u l=4u
 xpre top_p top_n pre_p pre_n en ipre vdda 0 preamp
 xlat pre_p pre_n clk outp outn vdd 0 latch
 
-* Bisection in one transient. The run stops after each decision, the inputs are moved
-* to the next midpoint and the run resumes. Each input settles 19.5 ns before its strobe.
+* Bisection in one transient. The run stops after each decision, while the clock is still
+* high, because the latch holds its decision only until it resets. The inputs are then
+* moved to the next midpoint and the run resumes. Each input settles 20.5 ns before its strobe.
 * A strobe within microvolts of the trip point may not resolve in time. We take its sign
 * anyway and fail the run only if more than two strobes are undecided.
 .control
@@ -39,7 +40,7 @@ let period = 30n
 let cycles = 2*steps
 let k = 1
 while k <= cycles
-  let stop_time = k*period + 0.5n
+  let stop_time = k*period - 0.5n
   stop when time = $&stop_time
   let k = k + 1
 end

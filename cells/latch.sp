@@ -1,4 +1,4 @@
-* StrongARM latch with an SR latch behind it
+* StrongARM latch, a decision on outp or outn while clk is high
 .subckt latch inp inn clk outp outn vdd vss
 
 * StrongARM, evaluates while clk is high
@@ -16,22 +16,11 @@ xr2 dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr3 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xr4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* buffers
-* Inverters between the StrongARM and the SR latch give dp and dn the same load in every
-* state. A NAND latch hung on them directly loaded them according to its held state, which
-* put more than 5 mV of offset at the latch input.
-xv1 dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xv2 dpb dp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xv3 dnb dn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xv4 dnb dn vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* SR latch, NOR
-xa1 sa dnb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xa2 outp outn sa vdd sg13_lv_pmos w=2u l=0.13u
-xa3 outp dnb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xa4 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xb1 sb dpb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xb2 outn outp sb vdd sg13_lv_pmos w=2u l=0.13u
-xb3 outn dpb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xb4 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+* decision outputs, both low in reset
+* Equal inverters on dp and dn give the two nodes the same load in every state, and
+* the logic holds the decision, so no SR latch loads them.
+xv1 outp dp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xv2 outp dp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xv3 outn dn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xv4 outn dn vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends latch

@@ -21,11 +21,22 @@ xbp2 dn en ts vdda sg13_hv_pmos w=4u l=0.5u
 xie1 enb en vdda vdda sg13_hv_pmos w=1u l=0.5u
 xie2 enb en vss vss sg13_hv_nmos w=0.5u l=0.6u
 
-* input pair in its own n-well
+* input pair in its own n-well, four fingers a side
+* The kit draws the 3 nm length mismatch once a device, whatever its width, and the
+* extraction gives one device a finger. Four separate fingers a side halve that term
+* at the same 12 um2, which at L 0.5 um is about as large as the threshold term. A longer
+* L at the same area was worse: W 12 L 1 runs the pair at gm/ID 3 at ss_hot, which gave
+* gain 6 and 260 uV of noise, and its length term fell by only a tenth.
 * Junction areas are left to the kit's model, which fills them in when as and ad are 0
 * (seen in the expanded netlist).
-xm1 dp inp cs cs sg13_hv_pmos w=24u l=0.5u           $ 12 um2 for offset, 55 fF a side into the top plate
-xm2 dn inn cs cs sg13_hv_pmos w=24u l=0.5u
+xm1a dp inp cs cs sg13_hv_pmos w=6u l=0.5u           $ 12 um2 a side for offset, 55 fF a side into the top plate
+xm1b dp inp cs cs sg13_hv_pmos w=6u l=0.5u
+xm1c dp inp cs cs sg13_hv_pmos w=6u l=0.5u
+xm1d dp inp cs cs sg13_hv_pmos w=6u l=0.5u
+xm2a dn inn cs cs sg13_hv_pmos w=6u l=0.5u
+xm2b dn inn cs cs sg13_hv_pmos w=6u l=0.5u
+xm2c dn inn cs cs sg13_hv_pmos w=6u l=0.5u
+xm2d dn inn cs cs sg13_hv_pmos w=6u l=0.5u
 
 * cascodes, each in its own n-well
 * A well at the source keeps the cascode's |Vth| equal to the pair's, so with vgc under

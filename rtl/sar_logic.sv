@@ -1,13 +1,13 @@
 // Successive-approximation register of the converter, twelve clocks a conversion.
-// Every register moves on the falling edge of clk. The switches track for two clocks,
-// then each of ten gated comparator clocks is followed, at its falling edge, by raising
-// the next cap on the lower side. dac_n holds the first nine decisions, so the code is
-// {dac_n, comp}, registered at the end of clock 11 with a valid that lasts one clock.
-// Every register resets to zero, so a two-state simulator starts out in reset too.
+// The switches track for two clocks, then ten gated comparator clocks follow. A one-hot
+// register names the bit that the next decision belongs to, and the latch's decision itself
+// sets that bit's dac_p or dac_n, so the DAC moves as soon as the latch has decided and the
+// buffer and preamp get the rest of the clock. The code is registered at the end of clock 11.
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       comp,
+    input  logic       decide_p,
+    input  logic       decide_n,
     output logic       sample,
     output logic       comp_clk,
     output logic [8:0] dac_p,
@@ -22,6 +22,12 @@ module sar_logic (
   logic [3:0] clock_index;
   logic       compare_enable;
   logic       hold;
+  logic [9:0] active;
+  logic [9:0] above;
+  logic [8:0] below;
+  logic       converting_n;
+  logic [9:0] set_above;
+  logic [8:0] set_below;
 
   // compare_enable only changes while clk is low, so the AND cannot glitch
   assign comp_clk = clk & compare_enable;
@@ -32,12 +38,12 @@ module sar_logic (
       clock_index    <= '0;
       hold           <= 1'b0;
       compare_enable <= 1'b0;
-      dac_p          <= '0;
-      dac_n          <= '0;
+      active         <= '0;
       dout           <= '0;
       valid          <= 1'b0;
     end else begin
       clock_index <= (clock_index == LastClock) ? '0 : clock_index + 4'd1;
+      active      <= active >> 1;
 
       case (clock_index)
         4'd0: valid <= 1'b0;
@@ -45,24 +51,50 @@ module sar_logic (
         4'd1: begin
           hold           <= 1'b1;
           compare_enable <= 1'b1;
+          active         <= 10'b10_0000_0000;
         end
 
         LastClock: begin
-          dout           <= {dac_n, comp};
+          dout           <= above;
           valid          <= 1'b1;
           hold           <= 1'b0;
           compare_enable <= 1'b0;
-          dac_p          <= '0;
-          dac_n          <= '0;
         end
 
-        // decisions of clocks 2 to 10 set bits 8 down to 0
-        default: begin
-          if (comp) dac_n[4'd10 - clock_index] <= 1'b1;
-          else      dac_p[4'd10 - clock_index] <= 1'b1;
-        end
+        default: ;
       endcase
     end
   end
+
+  // decision registers
+  // Each bit is set by its own decision while the comparator clock is high. The clock term
+  // drops the set before the falling edge moves active on, so a decision still held by the
+  // latch in its reset delay cannot set the next bit. The registers are cleared from the end
+  // of one conversion until the next sampling instant.
+  assign converting_n = rst_n & hold;
+  assign set_above    = active & {10{decide_p & comp_clk}};
+  assign set_below    = active[9:1] & {9{decide_n & comp_clk}};
+
+  for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : g_above
+    logic decided;
+    always_ff @(posedge set_above[bit_index] or negedge converting_n) begin
+      if (!converting_n) decided <= 1'b0;
+      else               decided <= 1'b1;
+    end
+    assign above[bit_index] = decided;
+  end
+
+  for (genvar bit_index = 0; bit_index < 9; bit_index++) begin : g_below
+    logic decided;
+    always_ff @(posedge set_below[bit_index] or negedge converting_n) begin
+      if (!converting_n) decided <= 1'b0;
+      else               decided <= 1'b1;
+    end
+    assign below[bit_index] = decided;
+  end
+
+  // top_p above top_n raises the n side; the LSB's decision moves no DAC
+  assign dac_n = above[9:1];
+  assign dac_p = below;
 
 endmodule

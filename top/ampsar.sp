@@ -14,7 +14,7 @@ XDRVN dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vr
 
 * comparator
 XPRE top_p top_n pre_p pre_n onb ipre vdda vss preamp
-XLAT pre_p pre_n comp_clk comp comp_b vdd vss latch
+XLAT pre_p pre_n comp_clk decide_p decide_n vdd vss latch
 
 * reference and bias
 XBUF vref_in vref ibuf iboost vdda vss ref_buffer
@@ -88,8 +88,8 @@ XNO2_valid valid valid_b vss vss sg13_lv_nmos w=1u l=0.13u
 .model sar_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 .model sar_bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
 .model sar_core d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=0.1n
-ASARI [comp rst_n_in clk_in] [comp_d rst_n_d clk_d] sar_bridge_in
-ASAR [comp_d rst_n_d clk_d] [valid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d
+ASARI [decide_n decide_p rst_n_in clk_in] [decide_n_d decide_p_d rst_n_d clk_d] sar_bridge_in
+ASAR [decide_n_d decide_p_d rst_n_d clk_d] [valid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d
 + dout3_d dout2_d dout1_d dout0_d dac_n8_d dac_n7_d dac_n6_d dac_n5_d dac_n4_d dac_n3_d
 + dac_n2_d dac_n1_d dac_n0_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d
 + dac_p2_d dac_p1_d dac_p0_d comp_clk_d sample_d] sar_core
@@ -106,7 +106,8 @@ XW_on on vss cparasitic c=30f
 XW_onb onb vss cparasitic c=40f
 XW_sample sample vss cparasitic c=10f
 XW_comp_clk comp_clk vss cparasitic c=15f
-XW_comp comp vss cparasitic c=5f
+XW_decide_p decide_p vss cparasitic c=5f
+XW_decide_n decide_n vss cparasitic c=5f
 XW_pre_p pre_p vss cparasitic c=3f
 XW_pre_n pre_n vss cparasitic c=3f
 XW_ibuf ibuf vss cparasitic c=20f
