@@ -66,7 +66,7 @@ CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := refbuf_loop refbuf_boost refbuf_step comp_noise comp_offset \
-	bias_startup switch_track adc_dc
+	bias_startup switch_track comp_decide adc_dc
 JOBS ?= 2
 
 crossings: cosim cells

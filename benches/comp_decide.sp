@@ -165,10 +165,13 @@ while done = 0
   meas tran bn8_end find v(bn8) at=$&t_bit6
 
   * the MSB must have gone the full-swing way and stepped its own side
+  * and the time from the strobe to half the step
   if case = 1
     let msb_right = msb_n gt $half_vdd and msb_p lt $half_vdd and bp8_end gt 0.8
+    meas tran t_step when v(bp8)=0.45 rise=1 from=$&t_msb
   else
     let msb_right = msb_p gt $half_vdd and msb_n lt $half_vdd and bn8_end gt 0.8
+    meas tran t_step when v(bn8)=0.45 rise=1 from=$&t_msb
   end
   if msb_right = 0
     echo "slot $&slot: the MSB decision or its step is not the one the case needs"
@@ -210,11 +213,12 @@ while done = 0
       set wrong = "$&wrong_now"
     end
     let residue_uv = residue*1e6
+    let dac_delay_ns = (t_step - t_msb)*1e9
     let top_error_uv = (residue_at - residue)*1e6
     let pre_error_mv = (pre_at - pre_final)*1e3
     let pre_drift_mv = (pre_a - pre_final)*1e3
     echo "case $&case"
-    print residue_uv top_error_uv pre_error_mv pre_drift_mv decided_p decided_n
+    print residue_uv top_error_uv pre_error_mv pre_drift_mv dac_delay_ns decided_p decided_n
   end
 
   * the next slot's input

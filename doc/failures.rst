@@ -196,3 +196,41 @@ low-impedance input, and the slope error falls to 0.00% and -0.16%. The slower
 gate then fell after the preamp enable, which the three-inverter delay of the
 level shifter no longer covered. An RC of 54 kohm into 86 fF now holds the enable
 back until 3.9 ns (ff_cold) to 7.1 ns (ss_hot) after the sampling edge.
+
+Wrong decisions after the MSB step
+----------------------------------
+The first cut raised a capacitor on the falling clock edge, 20.8 ns before the next
+strobe, and the preamp, whose outputs settle with about 4 ns, started each decision
+from the clamp of the previous one (-0.55 V differential). The review read a +1.01 mV
+residue as -13 mV at the preamp output at ss_hot, a wrong decision and a code error of
+up to about 1.2 LSB at every major transition. The eight DC inputs of adc_dc did not
+fall into that band. The latch now hands its decision to the logic on two outputs while
+its clock is high, a one-hot register names the bit that the decision belongs to, and
+the decision itself raises that bit's capacitor. The DAC then moves about 1 ns after the
+strobe, so the buffer and the preamp have about 40 ns before the next one. The SR
+latch behind the StrongARM went, because the logic now holds the decision. comp_decide
+runs the MSB step from the real driver, buffer, decap, DAC, switches, preamp and latch
+for residues of +0.88 and -0.88 mV, each after a full-swing decision of the other sign.
+It was written for the new timing and was not run on the first cut.
+
+Offset with a small margin
+--------------------------
+The pair was one 24 um by 0.5 um device a side, and its offset sigma was 2.96 mV from
+30 samples at ss_hot, whose one-sided 95% bound is 3.8 mV against the 3 mV row. The
+kit draws the hv PMOS length mismatch as an absolute 3 nm once a device, so a wider
+device did not reduce it. A longer device at the same area, W 12 um and L 1 um, ran the
+pair at a gm/ID of 3 at ss_hot, which gave a preamp gain of 6 and 260 uV of noise, and
+its length term fell by only a tenth. The pair is now four separate 6 um fingers a side
+at the same 12 um2, which halves the length term and keeps the top-plate capacitance.
+At 30 samples the offset sigma is 2.25 to 2.34 mV at the four corners, whose 95% bound
+is 3.0 mV.
+
+Both decisions at once near a zero input
+----------------------------------------
+Without the SR latch, the two decision outputs are inverters on the StrongARM's
+output nodes. At the mid-scale input of adc_dc (0 mV) the StrongARM sat at its
+metastable point for about 5 ns at tt with both nodes at 0.53 V, below the inverters'
+threshold, so both outputs read high, both MSB capacitors rose and the code was 1023
+instead of 511 or 512. The logic now takes a decision only from one output high, and a
+bit that is decided one way cannot be set the other way, so each bit moves one side of
+the DAC at most. A decision that stays balanced until the strobe ends sets neither side.

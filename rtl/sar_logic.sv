@@ -28,6 +28,8 @@ module sar_logic (
   logic       converting_n;
   logic [9:0] set_above;
   logic [8:0] set_below;
+  logic       one_p;
+  logic       one_n;
 
   // compare_enable only changes while clk is low, so the AND cannot glitch
   assign comp_clk = clk & compare_enable;
@@ -71,9 +73,16 @@ module sar_logic (
   // drops the set before the falling edge moves active on, so a decision still held by the
   // latch in its reset delay cannot set the next bit. The registers are cleared from the end
   // of one conversion until the next sampling instant.
+  //
+  // Near a zero input the StrongARM can sit at its metastable point, where both outputs
+  // read high, and a near-balanced race can raise one output just before the other. Only
+  // one output high counts as a decision, and a bit already decided one way cannot be set
+  // the other way, so each bit moves one side of the DAC at most.
   assign converting_n = rst_n & hold;
-  assign set_above    = active & {10{decide_p & comp_clk}};
-  assign set_below    = active[9:1] & {9{decide_n & comp_clk}};
+  assign one_p        = decide_p & ~decide_n & comp_clk;
+  assign one_n        = decide_n & ~decide_p & comp_clk;
+  assign set_above    = active & {10{one_p}} & ~{below, 1'b0};
+  assign set_below    = active[9:1] & {9{one_n}} & ~above[9:1];
 
   for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : g_above
     logic decided;

@@ -16,9 +16,9 @@ whose four cascodes are regulated cascodes, each with its own common-source boos
 loop, so its loop gain keeps its margin when hot and at low supply.
 
 ```
- vinp --[sample_switch]--+-- top_p --+--[preamp]--[latch]-- comp --+
-                          [cap_dac p]|   (hv)       (lv)           |
- vinn --[sample_switch]--+-- top_n --+                             v
+ vinp --[sample_switch]--+-- top_p --+--[preamp]--[latch]-- decide_p/n --+
+                          [cap_dac p]|   (hv)       (lv)                 |
+ vinn --[sample_switch]--+-- top_n --+                                   v
                           [cap_dac n]                   +--------------------+
       [level_shifter] <-- sample ---------------------- |  sar_logic (SV,    |<-- clk 24 MHz
                           [dac_driver p, n] <-- dac_p/n-|  d_cosim Verilator)|<-- rst_n
@@ -26,6 +26,23 @@ loop, so its loop gain keeps its margin when hot and at low supply.
                                        +-- [ref_decap]
  [bias_gen] --> currents to ref_buffer and preamp
 ```
+
+## Conversion timing
+
+The 24 MHz clock gives twelve clocks of 41.67 ns a conversion.
+
+| clock | action |
+|---|---|
+| 0 and 1 | The switches track, every bottom plate is at ground, the preamp tail is off and the latch is in reset. |
+| falling edge of 1 | The switches open (the sampling instant). The preamp tail comes on 4 to 7 ns later. |
+| rising edge of 2 to 11 | The latch decides one bit, MSB first, on decide_p or decide_n. |
+| the decision of 2 to 10 | The decision itself raises one capacitor on the lower side, about 1.2 ns after the strobe, so the buffer and the preamp have about 40 ns before the next strobe. |
+| falling edge of 11 | dout[9:0] and valid are registered, and the capacitors return to ground. |
+
+The latch holds its decision only while its clock is high. A one-hot register in the
+logic names the bit that the next decision belongs to, and the bit's set input is gated
+with the comparator clock, so a decision still on the latch's outputs in its reset delay
+cannot set the next bit. The LSB's decision moves no capacitor.
 
 ## Results
 
