@@ -120,3 +120,65 @@ that the design follows.
        against a final value taken several hundred nanoseconds later.
      - refbuf_step, and the measurement tests of the largest error after a zero
        crossing
+
+Review of the first cut
+-----------------------
+
+The first cut, which converted at every corner on the schematic, was read again at a
+design review with five short simulations on copies of its netlists. Its findings F1
+to F5 are below, with the change each one led to and the run that now covers it.
+Figures are from @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The preamp's outputs settle with about 4 ns and started each decision from
+       the clamp of the previous one. The DAC moved on the falling clock edge,
+       20.8 ns before the next strobe, and at ss_hot a +1.01 mV residue after the
+       MSB step read -13 mV at the preamp output at the strobe.
+     - code errors of about 1.2 LSB at every major transition
+     - The DAC moves on the latch's decision, about @DELAY@ ns after the strobe,
+       so the buffer and the preamp get about 40 ns. The SR latch is gone and the
+       logic holds the decision. A decision counts only from one output high, and
+       a bit with none by the end of its strobe reads as below.
+     - comp_decide at every corner: @F1@. Row comparator_decisions (at most 0
+       wrong decisions). adc_dc's mid-scale input covers the balanced latch.
+   * - F2
+     - The gain error was +1.81% at tt against 2% and rested on 15 fF of top-plate
+       wiring with no derivation.
+     - gain_error with about 9 fF of margin
+     - The wiring is worked out from a floorplan of the array in
+       tools/gen_cap_dac.py: 123.8 fF over the array's own bottom plates, spread
+       by weight, and 28.8 fF to fixed nodes. A 2.6 um unit (C_T 5.40 pF) and a
+       slower switch turn-off buy the margin.
+     - adc_dc's gain_error at every corner: @F2@
+   * - F3
+     - 2.96 mV offset sigma from 30 samples at ss_hot, whose one-sided 95% bound
+       is 3.8 mV, and the kit's hv PMOS length mismatch does not fall with width.
+     - offset row at risk on other seeds
+     - Four separate 6 um fingers a side at the same 12 um2, which halves the
+       length term at the same top-plate capacitance.
+     - comp_offset at every corner and both common modes: @F3@. make offset100:
+       @F3_100@.
+   * - F4
+     - The reference buffer holds five 0 V probes and nodesets that a drawn and
+       extracted cell cannot keep, and its loop break sits at a large gate.
+     - blocks the extracted buffer rows
+     - Not done here. The buffer is restructured and drawn in the next step of the
+       work, listed in signoff/pending as ref_buffer_layout.
+     - not run yet
+   * - F5
+     - The error budget printed its assumptions (55 fF of top-plate capacitance,
+       a 1.06 ns switch, 123 uV of noise) and had no decision-error line.
+     - the datasheet's budget would not match the design
+     - make budget reads the figures of a sign-off run (gain error, switch time
+       constants, comparator noise, buffer settling and comp_decide's strobe
+       error) and names the bench, figure and corner of each and the run's report.
+     - make budget after make check: @F5@

@@ -233,4 +233,7 @@ metastable point for about 5 ns at tt with both nodes at 0.53 V, below the inver
 threshold, so both outputs read high, both MSB capacitors rose and the code was 1023
 instead of 511 or 512. The logic now takes a decision only from one output high, and a
 bit that is decided one way cannot be set the other way, so each bit moves one side of
-the DAC at most. A decision that stays balanced until the strobe ends sets neither side.
+the DAC at most. At ff_cold the same input then left the latch balanced for the whole
+strobe, the MSB got no decision and no capacitor, and the code was 256. A bit whose
+strobe ends with no decision now reads as below, and its capacitor rises on the falling
+edge, so that the code and the DAC agree.

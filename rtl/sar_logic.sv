@@ -30,6 +30,7 @@ module sar_logic (
   logic [8:0] set_below;
   logic       one_p;
   logic       one_n;
+  logic [8:0] undecided;
 
   // compare_enable only changes while clk is low, so the AND cannot glitch
   assign comp_clk = clk & compare_enable;
@@ -41,11 +42,13 @@ module sar_logic (
       hold           <= 1'b0;
       compare_enable <= 1'b0;
       active         <= '0;
+      undecided      <= '0;
       dout           <= '0;
       valid          <= 1'b0;
     end else begin
       clock_index <= (clock_index == LastClock) ? '0 : clock_index + 4'd1;
       active      <= active >> 1;
+      undecided   <= undecided | (active[9:1] & ~above[9:1] & ~below);
 
       case (clock_index)
         4'd0: valid <= 1'b0;
@@ -61,6 +64,7 @@ module sar_logic (
           valid          <= 1'b1;
           hold           <= 1'b0;
           compare_enable <= 1'b0;
+          undecided      <= '0;
         end
 
         default: ;
@@ -103,7 +107,9 @@ module sar_logic (
   end
 
   // top_p above top_n raises the n side; the LSB's decision moves no DAC
+  // A bit whose strobe ended with no decision reads as below, and its capacitor rises on
+  // the falling edge, so that the code and the DAC still agree.
   assign dac_n = above[9:1];
-  assign dac_p = below;
+  assign dac_p = below | undecided;
 
 endmodule

@@ -42,7 +42,10 @@ The 24 MHz clock gives twelve clocks of 41.67 ns a conversion.
 The latch holds its decision only while its clock is high. A one-hot register in the
 logic names the bit that the next decision belongs to, and the bit's set input is gated
 with the comparator clock, so a decision still on the latch's outputs in its reset delay
-cannot set the next bit. The LSB's decision moves no capacitor.
+cannot set the next bit. A decision counts only when exactly one output is high, and a
+bit decided one way cannot be set the other way. A bit whose strobe ends with no decision
+reads as below and raises its capacitor on the falling edge. The LSB's decision moves no
+capacitor.
 
 ## Results
 
