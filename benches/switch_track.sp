@@ -1,5 +1,10 @@
 switch_track: tracking time constant of the sampling switches at three input levels
 
+* A 1 Tohm shunt on every node lets gmin stepping reach the operating point at
+* ff_cold_wcs, where the level shifter's and bias generator's loops stall the
+* plain Newton steps; it draws below 4 pA a node and leaves tau unchanged.
+.option rshunt=1e12
+
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -237,3 +237,14 @@ the DAC at most. At ff_cold the same input then left the latch balanced for the 
 strobe, the MSB got no decision and no capacitor, and the code was 256. A bit whose
 strobe ends with no decision now reads as below, and its capacitor rises on the falling
 edge, so that the code and the DAC agree.
+
+No operating point for the switch bench at ff_cold_wcs
+------------------------------------------------------
+At the crossing of fast devices, cold and wcs passives, switch_track stopped before
+its transient: gmin stepping, source stepping and the transient fallback all failed
+to find the operating point, with the level shifter and the bias generator held in
+the same deck. The bench now puts a 1 Tohm shunt on every node (the option that
+comp_decide already uses), with which true gmin stepping completes. Found by
+``make crossings``; at ff_cold_wcs tau is then 0.51 ns at mid-scale and 0.59 ns at
+the high end, and at tt 0.74 and 0.90 ns as before (switch_track run alone, one
+thread, on the fixed bench).
