@@ -113,7 +113,8 @@ that the build and the tests use; every one of them is served as named.
 | `make setup typical` | builds the logic's co-simulation library and runs the converter at typical on the eight DC inputs, printing the codes |
 | `make setup check` | runs the Python tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; this is what `.ci/run` calls |
 | `make gmid` | gm/ID tables of the lv and hv devices at the four corners, into `build/gmid/` |
-| `make budget` | prints the error budget and the block targets it sets |
+| `make budget` | prints the error budget and the block targets it sets, then the terms that the last sign-off run measured, each with its bench, figure and corner |
+| `make offset100 JOBS=3` | the comparator offset from 100 samples at each of the four corners, once outside CI |
 | `make crossings JOBS=2` | runs the shortest bench of each block at the four crossings of the supply, temperature and passive ranges that CI leaves out, and writes `doc/crossings.rst` from signoff's output |
 | `signoff sim signoff/ampsar.toml BENCH --corner tt` | one bench at one corner |
 
