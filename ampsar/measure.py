@@ -1,4 +1,5 @@
 """Measurements shared by the converter's benches."""
+import csv
 import math
 import re
 import pathlib
@@ -123,12 +124,12 @@ def read_rows(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such table")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    # signoff quotes a where that holds a comma ("tt, sigma of 30 samples")
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise RecordError(f"{path}: not a table of row, where and value")
     rows = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields in enumerate(lines[1:], start=2):
         if len(fields) < 3:
             raise RecordError(f"{path}:{number}: {len(fields)} fields (garbled table)")
         try:

@@ -2,7 +2,7 @@ comp_decide: the decision after the MSB step, with the logic moving the MSB and 
 
 .param tclk = {1/24e6}
 .param vd = 0
-.param tslot = {5*tclk}
+.param tslot = {4*tclk}
 
 * supplies through about 2 ohm of rsil
 Vvdda vdda_src 0 {vdda}
@@ -44,13 +44,15 @@ XLAT pre_p pre_n comp_clk decide_p decide_n vdd 0 latch
 * clock, reset and the latch clock driver as in the top level
 Vclk clk_src 0 PULSE({vdd} 0 5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 XRclk clk_src clk 0 rppd w=1u l=0.2u
-* Reset is released 2 ns into each slot of five clocks, and asserted again 6 ns after the
-* falling clock edge one clock before the next slot, so that the switches track for two
-* clocks before each conversion as they do in the converter.
+* Reset is released 2 ns into each slot of four clocks, and asserted again 1 ns after the
+* run's stop just past the bit-6 strobe, once the next input is set. From the reset on, the
+* switches track for 56 ns before the sampling edge (83 ns in the converter, where the
+* capacitors return on the falling edge of clock 11), about 30 time constants at ss_hot,
+* and the buffer has 77 ns from the return of the capacitors to the next MSB step.
 Vrst rst_src 0 PWL(0 0 1.5n 0 2n {vdd}
-+ {tslot-tclk+6n} {vdd} {tslot-tclk+6.5n} 0 {tslot+1.5n} 0 {tslot+2n} {vdd}
-+ {2*tslot-tclk+6n} {vdd} {2*tslot-tclk+6.5n} 0 {2*tslot+1.5n} 0 {2*tslot+2n} {vdd}
-+ {3*tslot-tclk+6n} {vdd} {3*tslot-tclk+6.5n} 0 {3*tslot+1.5n} 0 {3*tslot+2n} {vdd})
++ {3*tclk+31.5n} {vdd} {3*tclk+32n} 0 {tslot+1.5n} 0 {tslot+2n} {vdd}
++ {tslot+3*tclk+31.5n} {vdd} {tslot+3*tclk+32n} 0 {2*tslot+1.5n} 0 {2*tslot+2n} {vdd}
++ {2*tslot+3*tclk+31.5n} {vdd} {2*tslot+3*tclk+32n} 0 {3*tslot+1.5n} 0 {3*tslot+2n} {vdd})
 XRrst rst_src rst_n 0 rppd w=1u l=0.2u
 XPI1_clk clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XNI1_clk clk_b clk 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -99,10 +101,13 @@ XW_dn8 dn8 0 cparasitic c=8f
 * point is found with both inputs at the common mode, where it converged at every corner;
 * with 0.44 V across the open switches it failed at ff_cold. The run stops at 1 ns to set
 * the first input.
-.option rshunt=1e12 gminsteps=0
+* The trapezoidal rule here instead of the configuration's gear takes a fifth fewer
+* Newton iterations, which keeps the bench near 25 s on one thread; at ff_cold the
+* residues moved by 3 uV and the strobe error by 0.08 uV against gear.
+.option rshunt=1e12 gminsteps=0 method=trap
 .nodeset v(top_p)=0.45 v(top_n)=0.45
 
-* One transient in slots of five clocks, each a conversion from reset: the switches open on
+* One transient in slots of four clocks, each a conversion from reset: the switches open on
 * the second falling clock edge, the MSB is strobed on the next rising edge and bit 7 one
 * clock later; the decisions of bit 7 and below move nothing. The run stops just after each
 * slot's bit-6 strobe, and the input for the next slot is set while the switches are open.
@@ -117,7 +122,7 @@ save v(top_p) v(top_n) v(pre_p) v(pre_n) v(decide_p) v(decide_n) v(comp_clk) v(b
 let good = 1
 set wrong = 0
 let tclk = 1/24e6
-let tslot = 5*tclk
+let tslot = 4*tclk
 let half_vdd = @vvdd[dc]/2
 set half_vdd = "$&half_vdd"
 stop when time = 1n

@@ -248,3 +248,15 @@ comp_decide already uses), with which true gmin stepping completes. Found by
 ``make crossings``; at ff_cold_wcs tau is then 0.51 ns at mid-scale and 0.59 ns at
 the high end, and at tt 0.74 and 0.90 ns as before (switch_track run alone, one
 thread, on the fixed bench).
+
+The decision bench over its time on one thread
+----------------------------------------------
+comp_decide took 29 to 43 s at ff_cold and 32 s at tt on one thread on this machine,
+against 30 s. About 5 s of it is the operating point, which plain Newton steps do not
+reach with the level shifter in the deck (without it they take 43 iterations), so
+source stepping fails and the transient fallback finds it; this stays with the
+operating-point work of the next issue. The bench now runs the trapezoidal rule, a fifth
+fewer iterations, and slots of four clocks, with the reset asserted just after the
+bit-6 strobe: 25 s at ff_cold and 26 s at tt with signoff sim on one thread. Against
+the earlier deck at ff_cold the residues moved by up to 3 uV and the strobe error by
+0.1 uV.

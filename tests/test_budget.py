@@ -74,3 +74,31 @@ def test_array_of_the_project():
 def test_budget_without_a_run_fails(tmp_path, capsys):
     assert budget.main(["--run", str(tmp_path / "absent")]) == 1
     assert "can't be read" in capsys.readouterr().err
+
+
+# switch_track's post script
+
+SWITCH_LOG = ("Doing analysis at TEMP = 125\n"
+              "tau_mid_ns = 1.4073000000e+00\n"
+              "tau_high_ns = 1.8752000000e+00\n"
+              "tau_low_ns = 1.1483000000e+00\n")
+
+
+def test_switch_post_gives_the_budget_term_of_its_three_taus(tmp_path):
+    from ampsar import switch_track_post
+    log = tmp_path / "run.log"
+    log.write_text(SWITCH_LOG)
+    figure = switch_track_post.figures(log)["tracking_lsb"]
+    assert figure == pytest.approx(budget.tracking_lsb(1.1483e-9, 1.4073e-9, 1.8752e-9))
+    assert figure == pytest.approx(0.05237, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [SWITCH_LOG.replace("tau_low_ns", "tau_lo"),
+                                  SWITCH_LOG + "tau_mid_ns = 1.4e+00\n",
+                                  SWITCH_LOG.replace("1.8752000000e+00", "nan")])
+def test_switch_post_fails_on_a_missing_repeated_or_bad_tau(tmp_path, text):
+    from ampsar import switch_track_post
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(measure.RecordError):
+        switch_track_post.figures(log)

@@ -190,6 +190,16 @@ def test_rows_are_grouped_by_row_and_corner(tmp_path):
     assert rows["comparator_noise"]["ss_hot"] == pytest.approx([1.72e-4, 1.51e-4])
 
 
+def test_a_quoted_where_keeps_its_comma(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n"
+                     'comparator_offset,"ss_hot, sigma of 30 samples",2.3446,mV,schematic\n'
+                     "gain_error,ss_hot,1.5574,%,schematic\n")
+    rows = measure.read_rows(table)
+    assert rows["comparator_offset"] == {"ss_hot, sigma of 30 samples": [2.3446]}
+    assert rows["gain_error"] == {"ss_hot": [1.5574]}
+
+
 @pytest.mark.parametrize("text", ["", "corner,value\ntt,1\n", "row,where,value\ngain_error,tt,x\n",
                                   "row,where,value\ngain_error\n"])
 def test_garbled_rows_fail(tmp_path, text):

@@ -1,0 +1,35 @@
+"""Tracking distortion of the sampling switches from the three time constants of switch_track."""
+import os
+import pathlib
+import sys
+
+from ampsar import measure
+from ampsar.budget import tracking_lsb
+
+NAMES = ("tau_low_ns", "tau_mid_ns", "tau_high_ns")
+
+
+def figures(log):
+    taus = []
+    for name in NAMES:
+        values = measure.read_printed(log, name)
+        if len(values) != 1:
+            raise measure.RecordError(f"{log}: {name} printed {len(values)} times, expected once")
+        taus.append(values[0] * 1e-9)
+    return {"tracking_lsb": tracking_lsb(*taus)}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set: run this after the switch_track deck")
+    try:
+        result = figures(pathlib.Path(folder) / "run.log")
+    except measure.RecordError as error:
+        sys.exit(f"switch_track: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
