@@ -1,8 +1,4 @@
 """Transfer figures of the converter bench from the codes it recorded."""
-import os
-import pathlib
-import sys
-
 from ampsar import measure
 from ampsar.budget import LSB_V
 
@@ -23,15 +19,7 @@ def figures(record_path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set: run this after the adc_dc deck")
-    try:
-        result = figures(pathlib.Path(folder) / "adc_dc_codes.txt")
-    except (measure.RecordError, ValueError) as error:
-        sys.exit(f"adc_dc: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    measure.run_post("adc_dc", "adc_dc_codes.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 """Measurements shared by the converter's benches."""
 import csv
 import math
+import os
 import re
 import pathlib
+import sys
 
 import numpy as np
 
@@ -174,3 +176,17 @@ def read_printed_by_corner(bench_folder, name):
     if not corners:
         raise RecordError(f"{bench_folder}: no runs of this bench")
     return {folder.name: read_printed(folder / "run.log", name) for folder in corners}
+
+
+def run_post(bench, record, figures):
+    """A bench's post script: figures() of the record its deck left in $SIGNOFF_DIR, printed
+    as `name = value` lines for signoff; a missing folder or a bad record exits non-zero."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"SIGNOFF_DIR is not set: run this after the {bench} deck")
+    try:
+        result = figures(pathlib.Path(folder) / record)
+    except (RecordError, ValueError) as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")

@@ -1,8 +1,4 @@
 """Tracking distortion of the sampling switches from the three time constants of switch_track."""
-import os
-import pathlib
-import sys
-
 from ampsar import measure
 from ampsar.budget import tracking_lsb
 
@@ -20,15 +16,7 @@ def figures(log):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set: run this after the switch_track deck")
-    try:
-        result = figures(pathlib.Path(folder) / "run.log")
-    except measure.RecordError as error:
-        sys.exit(f"switch_track: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    measure.run_post("switch_track", "run.log", figures)
 
 
 if __name__ == "__main__":

@@ -236,3 +236,21 @@ def test_printed_figures_by_corner(tmp_path):
                                                                        "tt": [0.8]}
     with pytest.raises(measure.RecordError):
         measure.read_printed_by_corner(tmp_path / "absent", "tau_mid_ns")
+
+
+# post scripts
+
+def test_post_prints_each_figure(tmp_path, monkeypatch, capsys):
+    (tmp_path / "rec.txt").write_text("1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.run_post("bench", "rec.txt", lambda path: {"a_mv": float(path.read_text()) / 3})
+    assert capsys.readouterr().out == "a_mv = 0.333333\n"
+
+
+def test_post_fails_without_its_folder_or_on_a_bad_record(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        measure.run_post("bench", "rec.txt", lambda path: {})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        measure.run_post("bench", "absent.txt", lambda path: measure.read_rows(path))
