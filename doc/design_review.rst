@@ -127,7 +127,8 @@ Review of the first cut
 The first cut, which converted at every corner on the schematic, was read again at a
 design review with five short simulations on copies of its netlists. Its findings F1
 to F5 are below, with the change each one led to and the run that now covers it.
-Figures are from @RUN@.
+Figures are from the CI run of 2026-12-25 on commit 272e211 (``.ci/run`` on a clean
+clone with an empty HOME, 8 cores) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +145,15 @@ Figures are from @RUN@.
        20.8 ns before the next strobe, and at ss_hot a +1.01 mV residue after the
        MSB step read -13 mV at the preamp output at the strobe.
      - code errors of about 1.2 LSB at every major transition
-     - The DAC moves on the latch's decision, about @DELAY@ ns after the strobe,
-       so the buffer and the preamp get about 40 ns. The SR latch is gone and the
+     - The DAC moves on the latch's decision, 0.9 (ff_cold) to 1.8 ns (ss_cold)
+       after the strobe, so the buffer and the preamp get about 40 ns. The SR latch is gone and the
        logic holds the decision. A decision counts only from one output high, and
        a bit with none by the end of its strobe reads as below.
-     - comp_decide at every corner: @F1@. Row comparator_decisions (at most 0
-       wrong decisions). adc_dc's mid-scale input covers the balanced latch.
+     - comp_decide: no wrong decision at any corner, and the preamp's error at
+       the strobe 3.4 uV (ff_cold) to 49 uV (ss_hot) referred to its input; none
+       at the four crossings either (``make crossings``, on 272e211). Row
+       comparator_decisions (at most 0 wrong decisions). adc_dc's mid-scale input
+       covers the balanced latch.
    * - F2
      - The gain error was +1.81% at tt against 2% and rested on 15 fF of top-plate
        wiring with no derivation.
@@ -158,15 +162,20 @@ Figures are from @RUN@.
        tools/gen_cap_dac.py: 123.8 fF over the array's own bottom plates, spread
        by weight, and 28.8 fF to fixed nodes. A 2.6 um unit (C_T 5.40 pF) and a
        slower switch turn-off buy the margin.
-     - adc_dc's gain_error at every corner: @F2@
+     - adc_dc's gain_error: +1.38% to +1.56% (ss_hot) at the corners, 22% of the
+       limit to spare; up to +1.81% (ff_hot_low and ss_hot_bcs) at the crossings
+       (``make crossings``, on 272e211)
    * - F3
      - 2.96 mV offset sigma from 30 samples at ss_hot, whose one-sided 95% bound
        is 3.8 mV, and the kit's hv PMOS length mismatch does not fall with width.
      - offset row at risk on other seeds
      - Four separate 6 um fingers a side at the same 12 um2, which halves the
        length term at the same top-plate capacitance.
-     - comp_offset at every corner and both common modes: @F3@. make offset100:
-       @F3_100@.
+     - comp_offset at every corner and both common modes: 2.25 to 2.34 mV at
+       0.45 V and 2.25 to 2.33 mV at 0.9 V from 30 samples. make offset100: 2.00
+       to 2.14 mV at 0.45 V and 2.00 to 2.08 mV at 0.9 V from 100 samples at the
+       four corners (on 1cb9c27, whose comparator cells and bench are those of
+       272e211).
    * - F4
      - The reference buffer holds five 0 V probes and nodesets that a drawn and
        extracted cell cannot keep, and its loop break sits at a large gate.
@@ -181,4 +190,6 @@ Figures are from @RUN@.
      - make budget reads the figures of a sign-off run (gain error, switch time
        constants, comparator noise, buffer settling and comp_decide's strobe
        error) and names the bench, figure and corner of each and the run's report.
-     - make budget after make check: @F5@
+     - make budget after make check: 0.367 LSB rms in all and 59.0 dB against
+       the allocation's 0.40 LSB and 58.2 dB. The buffer's settling term, 0.19 LSB from
+       0.574 mV at ss_hot, is over its 0.15 LSB, and the other terms leave room for it
