@@ -127,7 +127,7 @@ Review of the first cut
 The first cut, which converted at every corner on the schematic, was read again at a
 design review with five short simulations on copies of its netlists. Its findings F1
 to F5 are below, with the change each one led to and the run that now covers it.
-Figures are from the CI run of 2026-12-25 on commit 272e211 (``.ci/run`` on a clean
+Figures are from the CI run of 2026-12-25 on commit 57a1440 (``.ci/run`` on a clean
 clone with an empty HOME, 8 cores) unless a row names another run.
 
 .. list-table::
@@ -175,7 +175,7 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        0.45 V and 2.25 to 2.33 mV at 0.9 V from 30 samples. make offset100: 2.00
        to 2.14 mV at 0.45 V and 2.00 to 2.08 mV at 0.9 V from 100 samples at the
        four corners (on 1cb9c27, whose comparator cells and bench are those of
-       272e211).
+       57a1440).
    * - F4
      - The reference buffer holds five 0 V probes and nodesets that a drawn and
        extracted cell cannot keep, and its loop break sits at a large gate.

@@ -49,9 +49,10 @@ capacitor.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on commit 272e211: `.ci/run` on a clean clone
+Figures from the CI run of 2026-12-25 on commit 57a1440: `.ci/run` on a clean clone
 with an empty HOME, which ran `make check` and `signoff run` at the four corners, in
-8 min 56 s on 8 cores (45 CPU-minutes). Every block is simulated from its hand-written
+8 min 29 s on 8 cores (42 CPU-minutes). The run on 272e211 before it, whose benches are
+the same, gave the same figures and codes. Every block is simulated from its hand-written
 schematic with estimated wire loads; nothing is drawn or extracted yet, so the rows
 that the specification sets on extracted netlists are met on the schematic only. Each
 figure is the worst over the corners (tt; ss at 125 C and -40 C with 1.08/2.97 V; ff at
@@ -95,7 +96,7 @@ What the margins rest on:
   floorplan of the array (`tools/gen_cap_dac.py`, 28.8 fF to fixed nodes a side).
 - The comparator offset stays at 2.35 mV or less from 30 samples at every corner and
   both common modes. `make offset100` on commit 1cb9c27 (2026-12-25, the comparator's
-  cells as in 272e211) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
+  cells as in 57a1440) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
   and 2.06 mV at 0.9 V at tt, ss_hot, ss_cold and ff_cold from 100 samples.
 - `make budget` after that run puts the measured terms together: 0.367 LSB rms in
   all, 59.0 dB, against the 0.40 LSB and 58.2 dB of the allocation. The buffer's
@@ -176,7 +177,7 @@ took in the CI run above and alone, each on one thread).
 | refbuf_step | track, sample, MSB step from a real driver | 9.2 s | 30 s |
 | bias_startup | supply ramp and zero state, with the generator's consumers | 10 to 12 s | 30 s |
 
-The whole of `.ci/run` took 8 min 56 s on 8 cores (45 CPU-minutes) in the run that
+The whole of `.ci/run` took 8 min 29 s on 8 cores (42 CPU-minutes) in the run that
 made the Results above. It also runs `signoff/buffer_crossings.toml`, the buffer's
 rows at the two crossings where it once missed (13 s), whose loop-gain row is listed
 in `signoff/pending`.
