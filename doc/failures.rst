@@ -206,8 +206,8 @@ residue as -13 mV at the preamp output at ss_hot, a wrong decision and a code er
 up to about 1.2 LSB at every major transition. The eight DC inputs of adc_dc did not
 fall into that band. The latch now hands its decision to the logic on two outputs while
 its clock is high, a one-hot register names the bit that the decision belongs to, and
-the decision itself raises that bit's capacitor. The DAC then moves about 1 ns after the
-strobe, so the buffer and the preamp have about 40 ns before the next one. The SR
+the decision itself raises that bit's capacitor. The DAC then moves 0.9 (ff_cold) to
+1.8 ns (ss_cold) after the strobe, so the buffer and the preamp have about 40 ns before the next one. The SR
 latch behind the StrongARM went, because the logic now holds the decision. comp_decide
 runs the MSB step from the real driver, buffer, decap, DAC, switches, preamp and latch
 for residues of +0.88 and -0.88 mV, each after a full-swing decision of the other sign.
