@@ -207,8 +207,9 @@ up to about 1.2 LSB at every major transition. The eight DC inputs of adc_dc did
 fall into that band. The latch now hands its decision to the logic on two outputs while
 its clock is high, a one-hot register names the bit that the decision belongs to, and
 the decision itself raises that bit's capacitor. The DAC then moves 0.9 (ff_cold) to
-1.8 ns (ss_cold) after the strobe, so the buffer and the preamp have about 40 ns before the next one. The SR
-latch behind the StrongARM went, because the logic now holds the decision. comp_decide
+1.8 ns (ss_cold) after the strobe, so the buffer and the preamp have about 40 ns before
+the next one. The SR latch behind the StrongARM went, because the logic now holds the
+decision. comp_decide
 runs the MSB step from the real driver, buffer, decap, DAC, switches, preamp and latch
 for residues of +0.88 and -0.88 mV, each after a full-swing decision of the other sign.
 It was written for the new timing and was not run on the first cut.
