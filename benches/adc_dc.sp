@@ -1,4 +1,5 @@
 ampsar converter on eight DC inputs, from ramped supplies
+.include $ROOT/cells/ref_buffer.sp
 .include $ROOT/top/ampsar.sp
 
 .param tclk = {1/24e6}

@@ -1,4 +1,5 @@
 bias_startup: bias_gen and its consumers from a supply ramp and from the zero state at full supplies
+.include $ROOT/cells/ref_buffer.sp
 
 * supplies ramped together, 1 us from 0.1 us
 vramp sr 0 pwl(0 0 0.1u 0 1.1u {vdda})

@@ -1,4 +1,5 @@
 comp_decide: the decision after the MSB step, with the logic moving the MSB and the lower bits held
+.include $ROOT/cells/ref_buffer.sp
 
 .param tclk = {1/24e6}
 .param vd = 0
@@ -106,6 +107,11 @@ XW_dn8 dn8 0 cparasitic c=8f
 * residues moved by 3 uV and the strobe error by 0.08 uV against gear.
 .option rshunt=1e12 gminsteps=0 method=trap
 .nodeset v(top_p)=0.45 v(top_n)=0.45
+.nodeset v(xbuf.xloops.gn1)=1.25 v(xbuf.xloops.gn2)=1.28 v(xbuf.xloops.gp1)={vdda-2.1}
++ v(xbuf.xloops.gp2)={vdda-2.1} v(xbuf.xloops.xota.mirror)={vdda-1.22} v(xbuf.xloops.xota.tail)=1.99
++ v(xbuf.xloops.xota.nsink)=0.76 v(xbuf.xloops.nboost)=0.89 v(xbuf.xloops.xboostp1.ca)={vdda-1.21}
++ v(xbuf.xloops.xboostp1.cb)={vdda-1.65} v(xbuf.xloops.xboostp2.ca)={vdda-1.21}
++ v(xbuf.xloops.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
 
 * One transient in slots of four clocks, each a conversion from reset: the switches open on
 * the second falling clock edge, the MSB is strobed on the next rising edge and bit 7 one

@@ -31,17 +31,42 @@ xrclk sclk clk 0 rppd w=1u l=4u
 xpre top_p top_n pre_p pre_n en ipre vdda 0 preamp
 xlat pre_p pre_n clk outp outn vdd 0 latch
 
+* Newton's start for the tail's source, which follows the common mode
+.nodeset v(xpre.ts)={1.5+vcm/2}
+
 .control
+save pre_p pre_n xpre.ts xpre.cm
+set ok = 1
 foreach cm 0.45 0.9
   alterparam vcm = $cm
   reset
+
+  * At some corners ngspice reaches the operating point only through its
+  * transient fallback. A true DC solution holds still, so 20 us of transient
+  * from it may move the preamp's outputs and tail by no more than 1 mV.
+  tran 10n 20u
+  let drift = 0
+  foreach node pre_p pre_n xpre.ts xpre.cm
+    let span = vecmax(v($node)) - vecmin(v($node))
+    if span > drift
+      let drift = span
+    end
+  end
+  let op_drift_uv = 1e6*drift
+  print op_drift_uv
+  if op_drift_uv > 1000
+    echo "operating point check failed: the preamp drifts from its DC point"
+    set ok = 0
+  end
   ac dec 10 1k 1meg
   let gain_lf = mag(v(pre_p) - v(pre_n))
   meas ac gain find gain_lf at=10k
   set gain_value = "$&gain"
   noise v(pre_p, pre_n) vip dec 20 1k 10G
   let noise_uv = onoise_total/$gain_value*1e6
-  echo "noise_uv = $&noise_uv"
+  if $ok = 1
+    echo "noise_uv = $&noise_uv"
+  end
 end
 .endc
 .end

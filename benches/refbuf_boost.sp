@@ -1,4 +1,5 @@
 * refbuf_boost: stability of the four boost loops of the reference buffer
+.include $ROOT/cells/ref_buffer.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -13,8 +14,25 @@ vsrc src 0 0.9
 xrsrc src vin 0 rppd w=1u l=3.8u
 xcin vin 0 cap_cmim w=20u l=20u
 
-* buffer and its load
-xbuf vin vref ibuf iboost vdda 0 ref_buffer
+* buffer with its main loop closed and each boost loop broken at its booster's input
+* Loop k returns from its node (f1, f2, x1, x2) through the ammeter vak to jk,
+* where vinjk injects a voltage in series towards the booster's input (sn1,
+* sn2, sp1, sp2) and iinjk a current in shunt.
+xbuf vin vref vref f1 sn1 f2 sn2 x1 sp1 x2 sp2 ibuf iboost vdda 0 ref_buffer_open
+va1 j1 f1 dc 0
+vinj1 sn1 j1 dc 0 ac 0
+iinj1 0 j1 dc 0 ac 0
+va2 j2 f2 dc 0
+vinj2 sn2 j2 dc 0 ac 0
+iinj2 0 j2 dc 0 ac 0
+va3 j3 x1 dc 0
+vinj3 sp1 j3 dc 0 ac 0
+iinj3 0 j3 dc 0 ac 0
+va4 j4 x2 dc 0
+vinj4 sp2 j4 dc 0 ac 0
+iinj4 0 j4 dc 0 ac 0
+
+* load
 xdec vref 0 ref_decap
 xdrvp dp8 0 0 0 0 0 0 0 0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 dac_driver
 xdrvn 0 0 0 0 0 0 0 0 0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 dac_driver
@@ -34,17 +52,36 @@ xswn cm topn on onb vdda 0 sample_switch
 vd8 d8_src 0 0
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
+* Newton's start, near the typical point; the pmos side follows vdda
+.nodeset v(xbuf.gn1)=1.25 v(xbuf.gn2)=1.28 v(xbuf.gp1)={vdda-2.1} v(xbuf.gp2)={vdda-2.1}
++ v(xbuf.xota.mirror)={vdda-1.22} v(xbuf.xota.tail)=1.99 v(xbuf.xota.nsink)=0.76 v(xbuf.nboost)=0.89
++ v(xbuf.xboostp1.ca)={vdda-1.21} v(xbuf.xboostp1.cb)={vdda-1.65} v(xbuf.xboostp2.ca)={vdda-1.21}
++ v(xbuf.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
+
 .control
-save vref vin on xbuf.fg1 xbuf.fg2 xbuf.xg1 xbuf.xg2
+save vref vin on f1 f2 x1 x2 sn1 sn2 sp1 sp2 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
+save i(va1) i(va2) i(va3) i(va4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
 set ok = 1
 
 * tracking state, main loop closed
-op
-let offset = v(vref) - v(vin)
-let switch_drive = @vdda[dc] - v(on)
-
-* At -40 C .op can fall back to a transient solution, which may leave the
-* buffer off balance, the bias at zero or the level shifter undecided.
+* The point is checked as in refbuf_loop: 20 us of transient from it may move
+* no node of the loops by 1 mV.
+tran 10n 20u
+let drift = 0
+foreach node vref f1 f2 x1 x2 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
+  let span = vecmax(v($node)) - vecmin(v($node))
+  if span > drift
+    let drift = span
+  end
+end
+let op_drift_uv = 1e6*drift
+print op_drift_uv
+if op_drift_uv > 1000
+  echo "operating point check failed: the loops drift from their DC point"
+  set ok = 0
+end
+let offset = v(vref)[0] - v(vin)[0]
+let switch_drive = @vdda[dc] - v(on)[0]
 if abs(offset) > 5e-3
   echo "operating point check failed: vref - vin = $&offset V"
   set ok = 0
@@ -54,40 +91,36 @@ if switch_drive > 0.1
   set ok = 0
 end
 
-* Each boost loop is broken in series at its booster's input: the nmos loops
-* between folding node and follower gate, the pmos loops between cascode
-* source and booster gate. Loops 1 to 4 are nmos 1, nmos 2, pmos 1, pmos 2.
+* Each loop with two injections, combined as in refbuf_loop. Loops 1 to 4 are
+* nmos 1, nmos 2, pmos 1, pmos 2.
 foreach loop 1 2 3 4
   if $loop = 1
-    set probe = vboostn1
+    set ret = f1
+    set sense = sn1
   end
   if $loop = 2
-    set probe = vboostn2
+    set ret = f2
+    set sense = sn2
   end
   if $loop = 3
-    set probe = vboostp1
+    set ret = x1
+    set sense = sp1
   end
   if $loop = 4
-    set probe = vboostp2
+    set ret = x2
+    set sense = sp2
   end
   if $ok = 1
-    alter v.xbuf.$probe acmag = 1
+    alter vinj$loop acmag = 1
     ac dec 50 10 100g
-    alter v.xbuf.$probe acmag = 0
-    let gate = v(xbuf.fg1)
-    if $loop = 2
-      let gate = v(xbuf.fg2)
-    end
-    if $loop = 3
-      let gate = v(xbuf.xg1)
-    end
-    if $loop = 4
-      let gate = v(xbuf.xg2)
-    end
-
-    * The probe holds 1 V between the gate side and the node it returns from,
-    * so the loop is read from the gate side alone and follows the actual wiring.
-    let return_ratio = (1 - gate)/gate
+    alter vinj$loop acmag = 0
+    let tv = -v($ret)/v($sense)
+    set tvplot = $curplot
+    alter iinj$loop acmag = 1
+    ac dec 50 10 100g
+    alter iinj$loop acmag = 0
+    let ti = -i(va$loop)/i(vinj$loop)
+    let return_ratio = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
     let gain_db = db(return_ratio)
     let phase = 180/pi*cph(return_ratio)
     let f_unity = -1
@@ -109,7 +142,7 @@ foreach loop 1 2 3 4
       let phase_margin_deg = -lag
     end
     let low_gain_db = gain_db[0]
-    echo "boost loop $loop ($probe): unity gain at $&f_unity Hz"
+    echo "boost loop $loop ($ret to $sense): unity gain at $&f_unity Hz"
     print low_gain_db phase_margin_deg
   end
 end

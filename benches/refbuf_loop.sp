@@ -1,4 +1,5 @@
 * refbuf_loop: reference buffer loop gain and phase margin into the DAC and decap
+.include $ROOT/cells/ref_buffer.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -13,8 +14,15 @@ vsrc src 0 0.9
 xrsrc src vin 0 rppd w=1u l=3.8u
 xcin vin 0 cap_cmim w=20u l=20u
 
-* buffer and its load
-xbuf vin vref ibuf iboost vdda 0 ref_buffer
+* buffer with its boost loops closed and its main loop broken at the pair's gate
+* The output side (vref, through the ammeter va) and the gate side (fb) meet at
+* inj, where vinj injects a voltage in series and iinj a current in shunt.
+xbuf vin fb vref f1 f1 f2 f2 x1 x1 x2 x2 ibuf iboost vdda 0 ref_buffer_open
+va inj vref dc 0
+vinj fb inj dc 0 ac 0
+iinj 0 inj dc 0 ac 0
+
+* load
 xdec vref 0 ref_decap
 xdrvp dp8 0 0 0 0 0 0 0 0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 dac_driver
 xdrvn 0 0 0 0 0 0 0 0 0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 dac_driver
@@ -34,17 +42,59 @@ xswn cm topn on onb vdda 0 sample_switch
 vd8 d8_src 0 0
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
+* saturation replicas
+* An extracted netlist renumbers its devices, so Vdsat is read from a copy of
+* each folding sink and nmos cascode, sized as in ref_ota and driven by ideal
+* copies of its terminal voltages.
+eg_sink g_sink 0 xbuf.xota.nsink 0 1
+ed_sink1 d_sink1 0 f1 0 1
+ed_sink2 d_sink2 0 f2 0 1
+xrep_sink1 d_sink1 g_sink 0 0 sg13_hv_nmos w=336u l=1u ng=16
+xrep_sink2 d_sink2 g_sink 0 0 sg13_hv_nmos w=336u l=1u ng=16
+eg_casc1 g_casc1 0 xbuf.gn1 0 1
+eg_casc2 g_casc2 0 xbuf.gn2 0 1
+ed_casc1 d_casc1 0 xbuf.xota.mirror 0 1
+ed_casc2 d_casc2 0 vref 0 1
+es_casc1 s_casc1 0 f1 0 1
+es_casc2 s_casc2 0 f2 0 1
+xrep_casc1 d_casc1 g_casc1 s_casc1 0 sg13_hv_nmos w=50u l=0.5u ng=5
+xrep_casc2 d_casc2 g_casc2 s_casc2 0 sg13_hv_nmos w=50u l=0.5u ng=5
+
+* Newton's start, near the typical point; the pmos side follows vdda
+.nodeset v(xbuf.gn1)=1.25 v(xbuf.gn2)=1.28 v(xbuf.gp1)={vdda-2.1} v(xbuf.gp2)={vdda-2.1}
++ v(xbuf.xota.mirror)={vdda-1.22} v(xbuf.xota.tail)=1.99 v(xbuf.xota.nsink)=0.76 v(xbuf.nboost)=0.89
++ v(xbuf.xboostp1.ca)={vdda-1.21} v(xbuf.xboostp1.cb)={vdda-1.65} v(xbuf.xboostp2.ca)={vdda-1.21}
++ v(xbuf.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
+
+
 .control
-save vref vin on xbuf.fb xbuf.f1 xbuf.f2 xbuf.mirror
+save vref vin on fb f1 f2 xbuf.gn1 xbuf.gn2 xbuf.xota.mirror i(va) i(vinj)
+save @n.xrep_sink1.nsg13_hv_nmos[vdss] @n.xrep_sink2.nsg13_hv_nmos[vdss]
+save @n.xrep_casc1.nsg13_hv_nmos[vdss] @n.xrep_casc2.nsg13_hv_nmos[vdss]
 set ok = 1
 
 * operating point while tracking: every bottom plate at ground, top plates held
-op
-let offset = v(vref) - v(vin)
-let switch_drive = @vdda[dc] - v(on)
-
-* At -40 C .op can fall back to a transient solution, which may leave the
-* buffer off balance, the bias at zero or the level shifter undecided.
+* At some corners ngspice reaches this point only through its transient
+* fallback. A true DC solution holds still, so the point is checked by 20 us
+* of transient from it, over which no node of the loop may move by 1 mV. That
+* is ten times the solver's tolerance on a 1 V node (reltol 1e-4), and far
+* below the error of a point that has not settled.
+tran 10n 20u
+let drift = 0
+foreach node vref fb f1 f2 xbuf.gn1 xbuf.gn2 xbuf.xota.mirror
+  let span = vecmax(v($node)) - vecmin(v($node))
+  if span > drift
+    let drift = span
+  end
+end
+let op_drift_uv = 1e6*drift
+print op_drift_uv
+if op_drift_uv > 1000
+  echo "operating point check failed: the loop drifts from its DC point"
+  set ok = 0
+end
+let offset = v(vref)[0] - v(vin)[0]
+let switch_drive = @vdda[dc] - v(on)[0]
 if abs(offset) > 5e-3
   echo "operating point check failed: vref - vin = $&offset V"
   set ok = 0
@@ -55,30 +105,35 @@ if switch_drive > 0.1
 end
 if $ok = 1
   echo "folding nodes f1 and f2"
-  let fold_v = v(xbuf.f1)
+  let fold_v = v(f1)[0]
   print fold_v
-  let fold_v = v(xbuf.f2)
+  let fold_v = v(f2)[0]
   print fold_v
   echo "Vds - Vdsat of sinks 1 and 2, then nmos cascodes 1 and 2"
-  let sat_margin_v = v(xbuf.f1) - @n.xbuf.xmn_sink1.nsg13_hv_nmos[vdss]
+  let sat_margin_v = v(f1)[0] - @n.xrep_sink1.nsg13_hv_nmos[vdss][0]
   print sat_margin_v
-  let sat_margin_v = v(xbuf.f2) - @n.xbuf.xmn_sink2.nsg13_hv_nmos[vdss]
+  let sat_margin_v = v(f2)[0] - @n.xrep_sink2.nsg13_hv_nmos[vdss][0]
   print sat_margin_v
-  let sat_margin_v = v(xbuf.mirror) - v(xbuf.f1) - @n.xbuf.xmn_casc1.nsg13_hv_nmos[vdss]
+  let sat_margin_v = v(xbuf.xota.mirror)[0] - v(f1)[0] - @n.xrep_casc1.nsg13_hv_nmos[vdss][0]
   print sat_margin_v
-  let sat_margin_v = v(vref) - v(xbuf.f2) - @n.xbuf.xmn_casc2.nsg13_hv_nmos[vdss]
+  let sat_margin_v = v(vref)[0] - v(f2)[0] - @n.xrep_casc2.nsg13_hv_nmos[vdss][0]
   print sat_margin_v
 end
 
-* The loop is broken in series at the pair's gate while tracking. The probe
-* holds 1 V from vref to the gate, so the return is 1 - v(fb). Every bottom
-* plate is then at ground, the lightest load vref sees, so the margin is the
-* lowest. With the msb plate on vref and the top plates floating it came out
-* 5 to 6 degrees higher, but that state leaves .op nearly singular.
+* Two injections at the break, combined as Middlebrook's double injection:
+* T = (Tv Ti - 1)/(Tv + Ti + 2). The pair's gate takes enough current near
+* crossover that the voltage ratio Tv alone reads the loop high. Every bottom
+* plate is at ground while tracking, the lightest load vref sees, so the
+* margin is the lowest.
 if $ok = 1
-  alter @v.xbuf.vloop[acmag] = 1
+  alter @vinj[acmag] = 1
   ac dec 50 10 10g
-  let return_ratio = (1 - v(xbuf.fb))/v(xbuf.fb)
+  let tv = -v(vref)/v(fb)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 50 10 10g
+  let ti = -i(va)/i(vinj)
+  let return_ratio = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let gain_db = db(return_ratio)
   let phase = 180/pi*cph(return_ratio)
   let f_unity = -1
@@ -100,7 +155,14 @@ if $ok = 1
     let phase_margin_deg = -lag
   end
   let loop_gain_db = gain_db[0]
-  print loop_gain_db phase_margin_deg
+
+  * the margin that the voltage injection alone would give
+  let gain_v = db(ac1.tv)
+  let phase_v = 180/pi*cph(ac1.tv)
+  meas ac f_unity_v when gain_v=0 fall=1
+  meas ac phase_unity_v find phase_v at=$&f_unity_v
+  let voltage_only_margin_deg = 180 - phase_v[0] + phase_unity_v
+  print loop_gain_db phase_margin_deg voltage_only_margin_deg
 end
 .endc
 .end

@@ -1,4 +1,5 @@
 * refbuf_step: reference settling after the MSB step of the DAC
+.include $ROOT/cells/ref_buffer.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -34,8 +35,15 @@ xswn cm topn on onb vdda 0 sample_switch
 vd8 d8_src 0 pwl(0 0 100n 0 100.2n {vdd})
 xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
+* Newton's start, near the typical point; the pmos side follows vdda
+.nodeset v(xbuf.xloops.gn1)=1.25 v(xbuf.xloops.gn2)=1.28 v(xbuf.xloops.gp1)={vdda-2.1}
++ v(xbuf.xloops.gp2)={vdda-2.1} v(xbuf.xloops.xota.mirror)={vdda-1.22} v(xbuf.xloops.xota.tail)=1.99
++ v(xbuf.xloops.xota.nsink)=0.76 v(xbuf.xloops.nboost)=0.89 v(xbuf.xloops.xboostp1.ca)={vdda-1.21}
++ v(xbuf.xloops.xboostp1.cb)={vdda-1.65} v(xbuf.xloops.xboostp2.ca)={vdda-1.21}
++ v(xbuf.xloops.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
+
 .control
-save vref vin on dp8 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
+save vref vin on dp8 xbuf.xloops.gn1 xbuf.xloops.gn2 xbuf.xloops.gp1 xbuf.xloops.gp2
 set ok = 1
 tran 0.1n 500n
 
@@ -80,15 +88,15 @@ end
 * gates) before the step, at 2, 5 and 18 ns after it, and their widest
 * excursion from the value before the step.
 foreach node gn1 gn2 gp1 gp2
-  meas tran v0 find v(xbuf.$node) at=99n
+  meas tran v0 find v(xbuf.xloops.$node) at=99n
   foreach delay 2n 5n 18n
     let t_probe = t_step + $delay
-    meas tran booster_now find v(xbuf.$node) at=$&t_probe
+    meas tran booster_now find v(xbuf.xloops.$node) at=$&t_probe
     let booster_v = booster_now
     echo "$node at step + $delay"
     print booster_v
   end
-  let swing = abs(v(xbuf.$node) - v0)
+  let swing = abs(v(xbuf.xloops.$node) - v0)
   meas tran swing_max max swing from=$&t_step to=500n
   let booster_swing_v = swing_max
   echo "$node before the step, then its widest excursion"
