@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+"""Draws the reference buffer's leaf cells (ref_ota, booster_n, booster_p) as GDS for IHP SG13G2."""
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+# layers (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# rules, in um
+GRID = 0.005
+CONT_SIZE = 0.16                # Cnt.a
+CONT_SPACE = 0.18               # Cnt.b
+ACTIV_OVER_CONT = 0.07          # Cnt.c
+CONT_TO_GATE = 0.11             # Cnt.f
+POLY_OVER_CONT = 0.07           # Cnt.d
+POLY_ENDCAP = 0.18              # Gat.c
+METAL1_ENDCAP = 0.05            # M1.c1
+VIA_SIZE = 0.19                 # V1.a, Vn.a
+VIA_SPACE = 0.22                # V1.b, Vn.b
+VIA_ENDCAP = 0.05               # V1.c1, M2.c1
+PSD_OVER_ACTIV = 0.18           # pSD.c
+PSD_PAST_GATE = 0.40            # pSD.i1
+NWELL_OVER_ACTIV = 0.62         # NW.c1, NW.e1
+NWELL_TO_ACTIV = 0.62           # NW.d1, NW.f1
+NWELL_SPACE_OTHER_NET = 1.80    # NW.b1
+THICKGATEOX_OVER = 0.50         # TGO.a and TGO.c are 0.27 and 0.34
+
+# drawn dimensions
+STRIP = ACTIV_OVER_CONT + CONT_SIZE + ACTIV_OVER_CONT      # source or drain Activ, 0.30
+STRIP_METAL1 = VIA_SIZE + 2 * 0.01                        # wide enough to take a Via1
+STRIP_TO_GATE = CONT_SIZE / 2 + CONT_TO_GATE               # strip centre to gate edge
+ISLAND_GAP = 0.30                                          # Activ between islands (Act.b is 0.21)
+TAP = 0.44                                                 # tap and guard ring Activ width
+WIRE = 0.30                                                # Metal2 and Metal3 jumpers
+
+# The gate contact sits 0.30 past the Activ edge rather than Cnt.e's 0.14, so
+# that its Metal1 bus clears the source and drain strips by M1.b.
+GATE_CONT_OFFSET = 0.30
+GATE_POLY_REACH = GATE_CONT_OFFSET + CONT_SIZE + POLY_OVER_CONT
+GATE_BUS_INNER = GATE_CONT_OFFSET - METAL1_ENDCAP
+GATE_BUS_OUTER = GATE_CONT_OFFSET + CONT_SIZE + 0.15
+GATE_BUS_REACH = 0.25                                      # past the outer gate centres, for M1.d
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def label(cell, layer, text, x, y):
+    layer_number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+
+def square(cell, layer, x, y, size):
+    half = size / 2
+    return box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def contact_count(length):
+    return int(math.floor((length - 2 * ACTIV_OVER_CONT - CONT_SIZE) / (CONT_SIZE + CONT_SPACE) + 1e-9)) + 1
+
+
+def contacts(cell, x0, y0, x1, y1):
+    """Fills a region with contacts at the minimum pitch, centred; returns their bounding box."""
+    pitch = CONT_SIZE + CONT_SPACE
+    columns = contact_count(x1 - x0)
+    rows = contact_count(y1 - y0)
+    assert columns > 0 and rows > 0, "no room for a contact"
+    if min(columns, rows) > 4:
+        raise ValueError("contact array over 4 x 4 needs Cnt.b1 spacing")
+    start_x = snap((x0 + x1 - (columns - 1) * pitch) / 2)
+    start_y = snap((y0 + y1 - (rows - 1) * pitch) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, CONT, start_x + column * pitch, start_y + row * pitch, CONT_SIZE)
+    half = CONT_SIZE / 2
+    return (start_x - half, start_y - half,
+            start_x + (columns - 1) * pitch + half, start_y + (rows - 1) * pitch + half)
+
+
+def via1(cell, x, y):
+    square(cell, VIA1, x, y, VIA_SIZE)
+
+
+def via2(cell, x, y):
+    square(cell, VIA2, x, y, VIA_SIZE)
+
+
+def wire(cell, layer, points, width=WIRE):
+    """Manhattan wire through the points, square ends reaching half a width past them."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+class Row:
+    """A row of gate fingers and what the wiring needs of it."""
+
+    def __init__(self, y, width, length, pmos):
+        self.y0 = y
+        self.y1 = y + width
+        self.length = length
+        self.pmos = pmos
+        self.strips = []          # (net, x, metal1 bottom, metal1 top)
+        self.gates = []           # (net, x)
+        self.buses = {}           # gate net: Metal1 box
+        self.islands = []         # Activ boxes
+        self.implant = None
+
+    @property
+    def x0(self):
+        return self.islands[0][0]
+
+    @property
+    def x1(self):
+        return self.islands[-1][2]
+
+    def strip_x(self, net):
+        return [x for strip_net, x, _, _ in self.strips if strip_net == net]
+
+    def gate_x(self, net):
+        return [x for gate_net, x in self.gates if gate_net == net]
+
+    def strip(self, index):
+        """Metal1 box of a source or drain strip."""
+        _, x, bottom, top = self.strips[index]
+        return (x - STRIP_METAL1 / 2, bottom, x + STRIP_METAL1 / 2, top)
+
+
+def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
+    """Draws islands of fingers along x, each island a list [strip, gate, strip, ..., strip] of nets.
+
+    Each gate net is contacted on one side ('top' or 'bottom'), where a Metal1 bus
+    joins its fingers. x is the centre of the first strip, y the bottom of the Activ.
+    """
+    row = Row(y, width, length, pmos)
+    pitch = length + 2 * STRIP_TO_GATE
+    cursor = x
+    for island in islands:
+        strip_nets = island[0::2]
+        gate_nets = island[1::2]
+        assert len(strip_nets) == len(gate_nets) + 1
+        last = cursor + len(gate_nets) * pitch
+        row.islands.append(box(cell, ACTIV, cursor - STRIP / 2, y, last + STRIP / 2, y + width))
+
+        # source and drain strips
+        for index, net in enumerate(strip_nets):
+            xc = cursor + index * pitch
+            _, bottom, _, top = contacts(cell, xc - STRIP / 2, y, xc + STRIP / 2, y + width)
+            bottom -= METAL1_ENDCAP
+            top += METAL1_ENDCAP
+            shortfall = 0.43 - (top - bottom)           # M1.d
+            if shortfall > 0:
+                bottom -= shortfall / 2
+                top += shortfall / 2
+            box(cell, METAL1, xc - STRIP_METAL1 / 2, bottom, xc + STRIP_METAL1 / 2, top)
+            row.strips.append((net, snap(xc), snap(bottom), snap(top)))
+
+        # gates and their contacts
+        for index, net in enumerate(gate_nets):
+            xc = cursor + index * pitch + pitch / 2
+            side = gate_sides[net]
+            bottom = y - (GATE_POLY_REACH if side == "bottom" else POLY_ENDCAP)
+            top = y + width + (GATE_POLY_REACH if side == "top" else POLY_ENDCAP)
+            box(cell, GATPOLY, xc - length / 2, bottom, xc + length / 2, top)
+            contact_y = (y + width + GATE_CONT_OFFSET + CONT_SIZE / 2 if side == "top"
+                         else y - GATE_CONT_OFFSET - CONT_SIZE / 2)
+            square(cell, CONT, xc, contact_y, CONT_SIZE)
+            row.gates.append((net, snap(xc)))
+        cursor = last + STRIP + ISLAND_GAP
+
+    # one Metal1 bus for each gate net
+    for net, side in gate_sides.items():
+        xs = row.gate_x(net)
+        if not xs:
+            continue
+        if side == "top":
+            bus_y0, bus_y1 = y + width + GATE_BUS_INNER, y + width + GATE_BUS_OUTER
+        else:
+            bus_y0, bus_y1 = y - GATE_BUS_OUTER, y - GATE_BUS_INNER
+        row.buses[net] = box(cell, METAL1, min(xs) - GATE_BUS_REACH, bus_y0, max(xs) + GATE_BUS_REACH, bus_y1)
+
+    if pmos:
+        row.implant = box(cell, PSD, row.x0 - PSD_OVER_ACTIV, y - PSD_PAST_GATE,
+                          row.x1 + PSD_OVER_ACTIV, y + width + PSD_PAST_GATE)
+    return row
+
+
+def tap(cell, x0, y0, x1, y1, ptype):
+    """A contacted tap: p+ on the substrate or n+ in a well. Returns its Metal1 box."""
+    box(cell, ACTIV, x0, y0, x1, y1)
+    cx0, cy0, cx1, cy1 = contacts(cell, x0, y0, x1, y1)
+    if ptype:
+        box(cell, PSD, x0 - PSD_OVER_ACTIV, y0 - PSD_OVER_ACTIV, x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV)
+    if x1 - x0 > y1 - y0:
+        return box(cell, METAL1, cx0 - METAL1_ENDCAP, y0, cx1 + METAL1_ENDCAP, y1)
+    return box(cell, METAL1, x0, cy0 - METAL1_ENDCAP, x1, cy1 + METAL1_ENDCAP)
+
+
+def ring(cell, x0, y0, x1, y1, ptype, width=TAP):
+    """A guard ring of four taps whose outer edge is the given box."""
+    sides = [
+        tap(cell, x0, y0, x0 + width, y1, ptype),
+        tap(cell, x1 - width, y0, x1, y1, ptype),
+        tap(cell, x0 + width, y0, x1 - width, y0 + width, ptype),
+        tap(cell, x0 + width, y1 - width, x1 - width, y1, ptype),
+    ]
+    # close the Metal1 at the corners, where the side strips stop short
+    box(cell, METAL1, x0, y0, x1, y0 + width)
+    box(cell, METAL1, x0, y1 - width, x1, y1)
+    return sides
+
+
+def rail(cell, net, y, x0, x1, rows, width=0.5):
+    """A Metal2 rail along x, with a Via1 on every strip of its net that it crosses."""
+    box(cell, METAL2, x0, y - width / 2, x1, y + width / 2)
+    reach = VIA_SIZE / 2 + VIA_ENDCAP
+    for row in rows:
+        for strip_net, x, bottom, top in row.strips:
+            if strip_net == net and x0 + reach <= x <= x1 - reach:
+                assert bottom + reach <= y <= top - reach, (net, x, y)
+                via1(cell, x, y)
+
+
+def well(cell, x0, y0, x1, y1):
+    return box(cell, NWELL, x0, y0, x1, y1)
+
+
+def thick_oxide(cell):
+    """Covers the whole cell with one ThickGateOx shape: every device is hv."""
+    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == ACTIV]
+    (x0, y0), (x1, y1) = gdstk.Cell("bounds").add(*[p.copy() for p in shapes]).bounding_box()
+    box(cell, THICKGATEOX, x0 - THICKGATEOX_OVER, y0 - THICKGATEOX_OVER,
+        x1 + THICKGATEOX_OVER, y1 + THICKGATEOX_OVER)
+
+
+def join(cell, layer, a, b):
+    """Metal box spanning two boxes (their common bounding box)."""
+    return box(cell, layer, min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+
+
+def centre(shape):
+    return ((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2)
+
+
+def booster_p():
+    cell = gdstk.Cell("booster_p")
+
+    # boost transistor in its vdda well
+    boost = finger_row(cell, 0, 0, 10, 0.5, [["vdda", "sense", "out"]], True, {"sense": "bottom"})
+    boost_tap = tap(cell, -1.0, 0, -1.0 + TAP, 10, ptype=False)
+    vdda = join(cell, METAL1, boost_tap, boost.strip(0))
+    boost_well = well(cell, -1.0 - NWELL_OVER_ACTIV, -NWELL_OVER_ACTIV,
+                      boost.x1 + NWELL_OVER_ACTIV, 10 + NWELL_OVER_ACTIV)
+
+    # clamp diodes, each in its own well on its source
+    # The wells stack upwards from sense to out, NW.b1 apart.
+    clamp_x = boost_well[2] + NWELL_SPACE_OTHER_NET + NWELL_OVER_ACTIV + 0.9
+    well_height = 0.5 + 2 * NWELL_OVER_ACTIV
+    plates = []
+    buses = []
+    for index, (source, drain) in enumerate([("sense", "ca"), ("ca", "cb"), ("cb", "out")]):
+        y = -0.7 + index * (well_height + NWELL_SPACE_OTHER_NET)
+        clamp = finger_row(cell, clamp_x, y, 0.5, 1.0, [[source, drain, drain]], True, {drain: "top"})
+        clamp_tap = tap(cell, clamp_x - 0.9, y, clamp_x - 0.9 + TAP, y + 0.5, ptype=False)
+        plates.append(join(cell, METAL1, clamp_tap, clamp.strip(0)))
+        join(cell, METAL1, clamp.strip(1), clamp.buses[drain])
+        buses.append(clamp.buses[drain])
+        well(cell, clamp_x - 0.9 - NWELL_OVER_ACTIV, y - NWELL_OVER_ACTIV,
+             clamp.x1 + NWELL_OVER_ACTIV, y + 0.5 + NWELL_OVER_ACTIV)
+
+    # clamp chain
+    sense = join(cell, METAL1, boost.buses["sense"], plates[0])
+    jumper_x = clamp_x + 0.9
+    for bus, plate in zip(buses, plates[1:]):
+        start = (jumper_x, centre(bus)[1])
+        end = (clamp_x - 0.4, centre(plate)[1])
+        via1(cell, *start)
+        wire(cell, METAL2, [start, (start[0], end[1]), end])
+        via1(cell, *end)
+
+    # nmos load and its substrate tap
+    load = finger_row(cell, 4.0, 8.2, 2.5, 1.0, [["out", "bias", "vss"]], False, {"bias": "top"})
+    load_tap = tap(cell, load.x1 + 0.47, load.y0, load.x1 + 0.47 + TAP, load.y1, ptype=True)
+    vss = join(cell, METAL1, load_tap, load.strip(1))
+
+    # output
+    out_y = 9.0
+    clamp_out = (jumper_x, centre(buses[2])[1])
+    rail(cell, "out", out_y, boost.strip_x("out")[0] - 0.25, jumper_x + WIRE / 2, [boost, load], width=WIRE)
+    wire(cell, METAL2, [(jumper_x, out_y), clamp_out])
+    via1(cell, *clamp_out)
+
+    # ports
+    label(cell, METAL1, "sense", *centre(sense))
+    label(cell, METAL2, "out", boost.strip_x("out")[0], out_y)
+    label(cell, METAL1, "bias", *centre(load.buses["bias"]))
+    label(cell, METAL1, "vdda", *centre(vdda))
+    label(cell, METAL1, "vss", *centre(vss))
+    thick_oxide(cell)
+    return cell
+
+
+def write(cell, folder):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(folder / f"{cell.name}.gds")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout", type=pathlib.Path)
+    parser.add_argument("--cell", action="append", help="draw only these cells")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    drawers = {"booster_p": booster_p}
+    for name, drawer in drawers.items():
+        if arguments.cell and name not in arguments.cell:
+            continue
+        write(drawer(), arguments.out)
+
+
+if __name__ == "__main__":
+    main()
