@@ -260,6 +260,16 @@ def join(cell, layer, a, b):
     return box(cell, layer, min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
 
 
+def strap(cell, layer, a, b):
+    """Straight metal from box a to box b, as wide as the span they share."""
+    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+    if x1 > x0:
+        return box(cell, layer, x0, min(a[1], b[1]), x1, max(a[3], b[3]))
+    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+    assert y1 > y0, "boxes share no span"
+    return box(cell, layer, min(a[0], b[0]), y0, max(a[2], b[2]), y1)
+
+
 def centre(shape):
     return ((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2)
 
@@ -322,6 +332,78 @@ def booster_p():
     return cell
 
 
+def booster_n():
+    cell = gdstk.Cell("booster_n")
+
+    # follower in its own well on sf
+    pattern = []
+    for finger in range(7):
+        pattern += ["sf" if finger % 2 == 0 else "vss", "sense"]
+    pattern.append("vss")
+    follower = finger_row(cell, 0, 0, 10, 0.5, [pattern], True, {"sense": "bottom"})
+    follower_tap = tap(cell, -1.0, 0, -1.0 + TAP, 10, ptype=False)
+    strap(cell, METAL1, follower_tap, follower.strip(0))
+    follower_well = well(cell, -1.0 - NWELL_OVER_ACTIV, -NWELL_OVER_ACTIV,
+                         follower.x1 + NWELL_OVER_ACTIV, 10 + NWELL_OVER_ACTIV)
+
+    # bias source and load, sharing vdda, in a vdda well
+    # Their outer strips line up with the nmos below: sf over the tap column, out
+    # over the booster's drain.
+    nmos_x = follower_well[2] + NWELL_SPACE_OTHER_NET + NWELL_OVER_ACTIV + 0.15 + 0.88
+    pair = finger_row(cell, nmos_x - 0.88, 5.0, 5, 1.0, [["sf", "bias", "vdda", "bias", "out"]], True,
+                      {"bias": "bottom"})
+    pair_tap = tap(cell, pair.x0, pair.y1 + 0.5, pair.x1, pair.y1 + 0.5 + TAP, ptype=False)
+    strap(cell, METAL1, pair_tap, pair.strip(1))
+    well(cell, pair.x0 - NWELL_OVER_ACTIV, pair.y0 - NWELL_OVER_ACTIV,
+         pair.x1 + NWELL_OVER_ACTIV, pair_tap[3] + NWELL_OVER_ACTIV)
+
+    # booster, clamps and the substrate tap
+    boost = finger_row(cell, nmos_x, 1.5, 2.0, 1.5, [["vss", "sf", "out"]], False, {"sf": "top"})
+    clamps = finger_row(cell, nmos_x + 0.5, 0, 0.5, 1.0, [["sf", "out", "out", "sf", "sf"]], False,
+                        {"out": "top", "sf": "bottom"})
+    substrate_tap = tap(cell, nmos_x - 1.4, 0, nmos_x - 1.4 + TAP, 3.5, ptype=True)
+    strap(cell, METAL1, substrate_tap, boost.strip(0))
+
+    # clamp wiring: out in the middle, sf on both sides
+    strap(cell, METAL1, clamps.strip(1), boost.strip(1))
+    join(cell, METAL1, clamps.buses["out"], clamps.strip(1))
+    sf_x = nmos_x - 0.6
+    sf_bar = box(cell, METAL1, sf_x - WIRE / 2, clamps.buses["sf"][1], clamps.x1 - 0.045, clamps.buses["sf"][3])
+    strap(cell, METAL1, clamps.strip(0), sf_bar)
+    strap(cell, METAL1, clamps.strip(2), sf_bar)
+    boost_gate = box(cell, METAL1, sf_x - WIRE / 2, boost.buses["sf"][1], boost.buses["sf"][2], boost.buses["sf"][3])
+
+    # sf
+    sf_y = 7.5
+    rail(cell, "sf", 3.5, follower.x0, follower.x1, [follower])
+    rail(cell, "sf", sf_y, follower.x0, sf_x + WIRE / 2, [follower, pair])
+    wire(cell, METAL2, [(sf_x, sf_y), (sf_x, centre(sf_bar)[1])])
+    via1(cell, sf_x, centre(sf_bar)[1])
+    via1(cell, sf_x, centre(boost_gate)[1])
+
+    # vss
+    vss_y = 1.5
+    tap_x = centre(substrate_tap)[0]
+    rail(cell, "vss", 5.5, follower.x0, follower.x1, [follower])
+    rail(cell, "vss", vss_y, follower.x0, tap_x + WIRE / 2, [follower])
+    via1(cell, tap_x, vss_y)
+
+    # out
+    out_x = boost.strip_x("out")[0]
+    wire(cell, METAL2, [(out_x, 2.5), (out_x, pair.y0 + 0.5)])
+    via1(cell, out_x, 2.5)
+    via1(cell, out_x, pair.y0 + 0.5)
+
+    # ports
+    label(cell, METAL1, "sense", *centre(follower.buses["sense"]))
+    label(cell, METAL2, "out", out_x, 4.0)
+    label(cell, METAL1, "bias", *centre(pair.buses["bias"]))
+    label(cell, METAL1, "vdda", *centre(pair_tap))
+    label(cell, METAL1, "vss", *centre(substrate_tap))
+    thick_oxide(cell)
+    return cell
+
+
 def write(cell, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
@@ -334,7 +416,7 @@ def main():
     parser.add_argument("--cell", action="append", help="draw only these cells")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    drawers = {"booster_p": booster_p}
+    drawers = {"booster_p": booster_p, "booster_n": booster_n}
     for name, drawer in drawers.items():
         if arguments.cell and name not in arguments.cell:
             continue
