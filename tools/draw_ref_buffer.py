@@ -142,6 +142,9 @@ class Row:
     def gate_x(self, net):
         return [x for gate_net, x in self.gates if gate_net == net]
 
+    def strips_of(self, net):
+        return [self.strip(index) for index, strip in enumerate(self.strips) if strip[0] == net]
+
     def strip(self, index):
         """Metal1 box of a source or drain strip."""
         _, x, bottom, top = self.strips[index]
@@ -210,12 +213,10 @@ def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
 def tap(cell, x0, y0, x1, y1, ptype):
     """A contacted tap: p+ on the substrate or n+ in a well. Returns its Metal1 box."""
     box(cell, ACTIV, x0, y0, x1, y1)
-    cx0, cy0, cx1, cy1 = contacts(cell, x0, y0, x1, y1)
+    contacts(cell, x0, y0, x1, y1)
     if ptype:
         box(cell, PSD, x0 - PSD_OVER_ACTIV, y0 - PSD_OVER_ACTIV, x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV)
-    if x1 - x0 > y1 - y0:
-        return box(cell, METAL1, cx0 - METAL1_ENDCAP, y0, cx1 + METAL1_ENDCAP, y1)
-    return box(cell, METAL1, x0, cy0 - METAL1_ENDCAP, x1, cy1 + METAL1_ENDCAP)
+    return box(cell, METAL1, x0, y0, x1, y1)
 
 
 def ring(cell, x0, y0, x1, y1, ptype, width=TAP):
@@ -226,9 +227,6 @@ def ring(cell, x0, y0, x1, y1, ptype, width=TAP):
         tap(cell, x0 + width, y0, x1 - width, y0 + width, ptype),
         tap(cell, x0 + width, y1 - width, x1 - width, y1, ptype),
     ]
-    # close the Metal1 at the corners, where the side strips stop short
-    box(cell, METAL1, x0, y0, x1, y0 + width)
-    box(cell, METAL1, x0, y1 - width, x1, y1)
     return sides
 
 
@@ -241,6 +239,23 @@ def rail(cell, net, y, x0, x1, rows, width=0.5):
             if strip_net == net and x0 + reach <= x <= x1 - reach:
                 assert bottom + reach <= y <= top - reach, (net, x, y)
                 via1(cell, x, y)
+    return (net, y, x0, x1)
+
+
+def trunk(cell, net, x, y0, y1, rails, width=WIRE):
+    """A Metal3 line along y, with a Via2 on every rail of its net that it crosses."""
+    wire(cell, METAL3, [(x, y0), (x, y1)], width)
+    reach = VIA_SIZE / 2 + VIA_ENDCAP
+    for rail_net, y, rail_x0, rail_x1 in rails:
+        if rail_net == net and y0 <= y <= y1 and rail_x0 + reach <= x <= rail_x1 - reach:
+            via2(cell, x, y)
+
+
+def drop(cell, x, y):
+    """Via1 and Via2 stacked on a Metal2 pad: Metal1 to Metal3 at one point."""
+    via1(cell, x, y)
+    square(cell, METAL2, x, y, 0.4)
+    via2(cell, x, y)
 
 
 def well(cell, x0, y0, x1, y1):
@@ -404,6 +419,247 @@ def booster_n():
     return cell
 
 
+def abba_islands(source_a, drain_a, gate_a, source_b, drain_b, gate_b):
+    """Two five-finger devices in finger order ABBAABBAAB, on islands of their own."""
+    one_a = [source_a, gate_a, drain_a]
+    two_a = [source_a, gate_a, drain_a, gate_a, source_a]
+    one_b = [drain_b, gate_b, source_b]
+    two_b = [source_b, gate_b, drain_b, gate_b, source_b]
+    return [one_a, two_b, two_a, two_b, two_a, one_b]
+
+
+def pair_half(pairs):
+    """Fingers of the input pair in twos sharing a drain, sources on tail."""
+    pattern = ["tail"]
+    for device in pairs:
+        gate, drain = ("vinp", "f1") if device == "A" else ("vinn", "f2")
+        pattern += [gate, drain, gate, "tail"]
+    return pattern
+
+
+def ref_ota():
+    cell = gdstk.Cell("ref_ota")
+    rails = []
+    pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
+
+    # left column: the substrate ring, its bar, and the pair's n-tap ring
+    # From the bottom: ring, sinks, bar, pair well (n-tap ring, pair), ring.
+    ring_x = 25.82
+    ring_top = 69.26
+    ring(cell, -ring_x, 0, ring_x, ring_top, ptype=True)
+    bar = tap(cell, -ring_x + TAP, 23.0, ring_x - TAP, 23.0 + TAP, ptype=True)
+    pair_ring_x = 24.14
+    pair_y = 26.14
+    pair_width = 40.0
+    pair_ring = ring(cell, -pair_ring_x, 24.7, pair_ring_x, pair_y + pair_width + 1.44, ptype=False)
+    well(cell, -pair_ring_x - NWELL_OVER_ACTIV, 24.7 - NWELL_OVER_ACTIV,
+         pair_ring_x + NWELL_OVER_ACTIV, pair_y + pair_width + 1.44 + NWELL_OVER_ACTIV)
+
+    # input pair
+    # Fingers go in twos sharing a drain, ABBA three times on each side of a
+    # central n-tap column. The column keeps every part of the pair within 20 um
+    # of a well tie (LU.a), which the ring alone misses by a micron at the middle
+    # of the 40 um fingers. Two shorted dummies close each end.
+    dummy = ["vdda"] * 5
+    half = pair_half("ABBA" * 3)
+    centre_tap = tap(cell, -TAP / 2, pair_y, TAP / 2, pair_y + pair_width, ptype=False)
+    half_start = TAP / 2 + 0.35 + STRIP / 2
+    half_length = 24 * (0.45 + 2 * STRIP_TO_GATE) + STRIP
+    dummy_length = 2 * (0.45 + 2 * STRIP_TO_GATE) + STRIP
+    left_start = -(half_start - STRIP / 2 + half_length + ISLAND_GAP + dummy_length) + STRIP / 2
+    pair_left = finger_row(cell, left_start, pair_y, pair_width, 0.45, [dummy, half], True, pmos_sides)
+    pair_right = finger_row(cell, half_start, pair_y, pair_width, 0.45, [half, dummy], True, pmos_sides)
+    vinp = join(cell, METAL1, pair_left.buses["vinp"], pair_right.buses["vinp"])
+    vinn = join(cell, METAL1, pair_left.buses["vinn"], pair_right.buses["vinn"])
+
+    # dummies tied to the ring
+    for row, ring_side in ((pair_left, pair_ring[0]), (pair_right, pair_ring[1])):
+        strips = row.strips_of("vdda")
+        bus = row.buses["vdda"]
+        comb = join(cell, METAL1, (ring_side[0], bus[1], ring_side[2], bus[3]),
+                    (min(s[0] for s in strips), bus[1], max(s[2] for s in strips), bus[3]))
+        for strip in strips:
+            strap(cell, METAL1, strip, comb)
+
+    # folding sinks
+    # Two halves of ABBAABBA pairs sharing a drain, the reference between them
+    # and level with their tops, so that one gate bus joins all three.
+    sink_half = ["vss"]
+    for device in "ABBAABBA":
+        drain = "f1" if device == "A" else "f2"
+        sink_half += ["nsink", drain, "nsink", "vss"]
+    sink_y = 1.1
+    sink_width = 21.0
+    reference_width = 8.0
+    reference_start = -(1.0 + 2 * STRIP_TO_GATE) / 2
+    half_start = -reference_start + STRIP + ISLAND_GAP
+    half_length = 16 * (1.0 + 2 * STRIP_TO_GATE)
+    sinks_left = finger_row(cell, -half_start - half_length, sink_y, sink_width, 1.0, [sink_half], False,
+                            {"nsink": "top"})
+    sinks_right = finger_row(cell, half_start, sink_y, sink_width, 1.0, [sink_half], False, {"nsink": "top"})
+    reference = finger_row(cell, reference_start, sink_y + sink_width - reference_width, reference_width, 1.0,
+                           [["vss", "nsink", "nsink"]], False, {"nsink": "top"})
+    nsink_bus = join(cell, METAL1, sinks_left.buses["nsink"], sinks_right.buses["nsink"])
+    strap(cell, METAL1, reference.strips_of("nsink")[0], nsink_bus)
+    sinks = [sinks_left, reference, sinks_right]
+
+    # right column, from the bottom: cascodes, then a vdda well with the pmos
+    column_x = 28.0 + STRIP / 2
+    ncasc = finger_row(cell, column_x, 2.5, 10.0, 0.5, abba_islands("f1", "mirror", "gn1", "f2", "vout", "gn2"),
+                       False, {"gn1": "top", "gn2": "bottom"})
+    bref_n = finger_row(cell, 41.0 + STRIP / 2, 5.0, 2.5, 1.0, [["nboost", "nboost", "vss"]], False,
+                        {"nboost": "top"})
+    join(cell, METAL1, bref_n.strip(0), bref_n.buses["nboost"])
+    bottom_row = tap(cell, ring_x, 0, 43.54, TAP, ptype=True)
+    bref_tap = tap(cell, 43.54 - TAP, TAP, 43.54, 8.0, ptype=True)
+    strap(cell, METAL1, bref_tap, bref_n.strip(1))
+
+    well_ring = ring(cell, 27.06, 13.82, 42.84, 64.24, ptype=False)
+    well(cell, 27.06 - NWELL_OVER_ACTIV, 13.82 - NWELL_OVER_ACTIV, 42.84 + NWELL_OVER_ACTIV, 64.24 + NWELL_OVER_ACTIV)
+    pcasc = finger_row(cell, column_x, 15.2, 10.0, 0.5, abba_islands("x1", "mirror", "gp1", "x2", "vout", "gp2"),
+                       True, {"gp1": "top", "gp2": "bottom"})
+    tops = ["x1"]
+    for device in "ABBAABBAAB":
+        tops += ["mirror", "vdda" if tops[-1] != "vdda" else ("x1" if device == "A" else "x2")]
+    top = finger_row(cell, column_x, 26.5, 10.0, 1.0, [tops], True, {"mirror": "top"})
+    tail_pattern = ["vdda"]
+    for finger in range(6):
+        tail_pattern += ["ibias", "tail" if finger % 2 == 0 else "vdda"]
+    tail = finger_row(cell, column_x, 38.2, 25.0, 1.0, [tail_pattern], True, {"ibias": "bottom"})
+
+    # bias devices in two columns beside the tail, vdda strips facing
+    small_a = tail.x1 + 0.9 + STRIP / 2
+    small_b = small_a + 1.38 + STRIP + 1.2
+    ibias = finger_row(cell, small_a, 38.2, 10.0, 1.0, [["ibias", "ibias", "vdda"]], True, {"ibias": "bottom"})
+    sinkref = finger_row(cell, small_b, 38.2, 5.0, 1.0, [["vdda", "ibias", "nsink"]], True, {"ibias": "bottom"})
+    iboost = finger_row(cell, small_a, 49.5, 5.0, 1.0, [["iboost", "iboost", "vdda"]], True, {"iboost": "bottom"})
+    bref_p = finger_row(cell, small_b, 49.5, 5.0, 1.0, [["vdda", "iboost", "nboost"]], True, {"iboost": "bottom"})
+    ibias_bus = join(cell, METAL1, tail.buses["ibias"], sinkref.buses["ibias"])
+    join(cell, METAL1, ibias.strip(0), ibias.buses["ibias"])
+    iboost_bus = join(cell, METAL1, iboost.buses["iboost"], bref_p.buses["iboost"])
+    join(cell, METAL1, iboost.strip(0), iboost.buses["iboost"])
+
+    # pair, tail and their vdda
+    # One grid of Metal2 rails over the pair, mirrored about its vdda rail in the
+    # middle. Tail rails run on to the tail transistor; where the pair has f1 or
+    # f2, the tail transistor has a vdda rail out to both well rings.
+    half_grid = ["tail", "f1", "tail", "f2"] * 3
+    grid = half_grid + ["vdda"] + half_grid[::-1]
+    pair_x0 = pair_left.strips_of("tail")[0][0] - 0.05
+    pair_x1 = pair_right.strips_of("tail")[-1][2] + 0.05
+    tail_x1 = tail.x1 + 0.1
+    pair_rows = [pair_left, pair_right]
+    well_left = centre(well_ring[0])[0]
+    for index, net in enumerate(grid):
+        y = pair_y + 2.0 + 1.5 * index
+        at_tail = tail.y0 + 0.45 <= y <= tail.y1 - 0.45
+        if net == "tail":
+            rails.append(rail(cell, "tail", y, pair_x0, tail_x1 if at_tail else pair_x1,
+                              pair_rows + ([tail] if at_tail else [])))
+            continue
+        if net == "vdda":
+            rails.append(rail(cell, "vdda", y, -pair_ring_x, tail_x1, [tail]))
+            for x in (centre(pair_ring[0])[0], 0, centre(pair_ring[1])[0], well_left):
+                via1(cell, x, y)
+            continue
+        rails.append(rail(cell, net, y, pair_x0, pair_x1, pair_rows))
+        if at_tail:
+            rails.append(rail(cell, "vdda", y, pair_ring_x - TAP - 0.05, tail_x1, [tail]))
+            via1(cell, centre(pair_ring[1])[0], y)
+            via1(cell, well_left, y)
+
+    # sinks: f1 and f2 rails, two of them on to the nmos cascodes, and vss to the ring
+    sinks_x0 = sinks_left.x0
+    sinks_x1 = sinks_right.x1
+    for index in range(12):
+        y = 2.0 + 1.75 * index
+        net = ["f1", "vss", "f2", "vss"][index % 4]
+        if net == "vss":
+            at_reference = reference.y0 + 0.45 <= y <= reference.y1 - 0.45
+            rails.append(rail(cell, "vss", y, -ring_x, ring_x, sinks if at_reference else sinks[::2]))
+            via1(cell, -ring_x + TAP / 2, y)
+            via1(cell, ring_x - TAP / 2, y)
+        elif ncasc.y0 + 0.45 <= y <= ncasc.y1 - 0.45:
+            rails.append(rail(cell, net, y, sinks_x0, ncasc.x1, sinks[::2] + [ncasc]))
+        else:
+            rails.append(rail(cell, net, y, sinks_x0, sinks_x1, sinks[::2]))
+    for net, x in (("f1", -1.5), ("f2", 1.5)):
+        ys = [y for rail_net, y, _, _ in rails if rail_net == net]
+        trunk(cell, net, x, min(ys), max(ys), rails, width=0.5)
+
+    # cascodes and the pmos tops
+    for net, y in (("mirror", 3.75), ("vout", 7.25), ("mirror", 10.75), ("vout", 12.1)):
+        rails.append(rail(cell, net, y, ncasc.x0, ncasc.x1, [ncasc]))
+    for index, net in enumerate(["x1", "mirror", "x2", "vout"] * 2):
+        rails.append(rail(cell, net, 16.0 + 1.2 * index, pcasc.x0, pcasc.x1, [pcasc]))
+    well_right = centre(well_ring[1])[0]
+    for index, net in enumerate(["x1", "vdda", "x2", "vdda"] * 2):
+        y = 27.2 + 1.2 * index
+        if net == "vdda":
+            rails.append(rail(cell, net, y, well_left - 0.25, well_right + 0.25, [top]))
+            via1(cell, well_left, y)
+            via1(cell, well_right, y)
+        else:
+            rails.append(rail(cell, net, y, top.x0, top.x1, [top]))
+    mirror_top = centre(top.buses["mirror"])[1]
+    drop(cell, 29.0, mirror_top)
+    trunk(cell, "mirror", 29.0, 3.75, mirror_top, rails)
+    trunk(cell, "vout", 30.0, 7.25, 24.4, rails)
+    trunk(cell, "x1", 31.0, 16.0, 32.0, rails)
+    trunk(cell, "x2", 32.0, 18.4, 34.4, rails)
+
+    # bias devices: vdda up to the ring, nsink down to the sinks, nboost down to bref_n
+    vdda_x = (ibias.x1 + sinkref.x0) / 2
+    for y, rows in ((39.7, [ibias, sinkref]), (51.0, [iboost, bref_p])):
+        rail(cell, "vdda", y, ibias.strip_x("vdda")[0] - 0.25, sinkref.strip_x("vdda")[0] + 0.25, rows)
+    ring_top_y = centre(well_ring[3])[1]
+    wire(cell, METAL2, [(vdda_x, 39.7), (vdda_x, ring_top_y)])
+    via1(cell, vdda_x, ring_top_y)
+
+    nsink_x = sinkref.strip_x("nsink")[0]
+    channel_x = 26.13
+    crossing_y = 26.15
+    drop(cell, nsink_x, 41.7)
+    wire(cell, METAL3, [(nsink_x, 41.7), (nsink_x, crossing_y)])
+    via2(cell, nsink_x, crossing_y)
+    wire(cell, METAL2, [(nsink_x, crossing_y), (channel_x, crossing_y)])
+    via2(cell, channel_x, crossing_y)
+    wire(cell, METAL3, [(channel_x, crossing_y), (channel_x, centre(nsink_bus)[1])])
+    via2(cell, channel_x, centre(nsink_bus)[1])
+    wire(cell, METAL2, [(channel_x, centre(nsink_bus)[1]), (nsink_bus[2] - 0.2, centre(nsink_bus)[1])])
+    via1(cell, nsink_bus[2] - 0.2, centre(nsink_bus)[1])
+
+    nboost_x = bref_p.strip_x("nboost")[0] + 0.6
+    nboost_bus = bref_n.buses["nboost"]
+    via1(cell, bref_p.strip_x("nboost")[0], 53.0)
+    wire(cell, METAL2, [(bref_p.strip_x("nboost")[0], 53.0), (nboost_x, 53.0)])
+    via2(cell, nboost_x, 53.0)
+    wire(cell, METAL3, [(nboost_x, 53.0), (nboost_x, centre(nboost_bus)[1])])
+    via2(cell, nboost_x, centre(nboost_bus)[1])
+    wire(cell, METAL2, [(nboost_x, centre(nboost_bus)[1]), (centre(nboost_bus)[0], centre(nboost_bus)[1])])
+    via1(cell, *centre(nboost_bus))
+
+    # ports
+    label(cell, METAL1, "vinp", *centre(vinp))
+    label(cell, METAL1, "vinn", *centre(vinn))
+    label(cell, METAL3, "vout", 30.0, 15.0)
+    label(cell, METAL2, "f1", sinks_x0 + 1.0, 2.0)
+    label(cell, METAL2, "f2", sinks_x0 + 1.0, 5.5)
+    label(cell, METAL2, "x1", top.x0 + 1.0, 27.2)
+    label(cell, METAL2, "x2", top.x0 + 1.0, 29.6)
+    label(cell, METAL1, "gn1", *centre(ncasc.buses["gn1"]))
+    label(cell, METAL1, "gn2", *centre(ncasc.buses["gn2"]))
+    label(cell, METAL1, "gp1", *centre(pcasc.buses["gp1"]))
+    label(cell, METAL1, "gp2", *centre(pcasc.buses["gp2"]))
+    label(cell, METAL1, "nboost", *centre(nboost_bus))
+    label(cell, METAL1, "ibias", *centre(ibias_bus))
+    label(cell, METAL1, "iboost", *centre(iboost_bus))
+    label(cell, METAL1, "vdda", *centre(well_ring[1]))
+    label(cell, METAL1, "vss", *centre(bottom_row))
+    thick_oxide(cell)
+    return cell
+
+
 def write(cell, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
@@ -416,7 +672,7 @@ def main():
     parser.add_argument("--cell", action="append", help="draw only these cells")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    drawers = {"booster_p": booster_p, "booster_n": booster_n}
+    drawers = {"booster_p": booster_p, "booster_n": booster_n, "ref_ota": ref_ota}
     for name, drawer in drawers.items():
         if arguments.cell and name not in arguments.cell:
             continue
