@@ -29,23 +29,22 @@ CONT_TO_GATE = 0.11             # Cnt.f
 POLY_OVER_CONT = 0.07           # Cnt.d
 POLY_ENDCAP = 0.18              # Gat.c
 METAL1_ENDCAP = 0.05            # M1.c1
+METAL1_AREA = 0.09              # M1.d
 VIA_SIZE = 0.19                 # V1.a, Vn.a
-VIA_SPACE = 0.22                # V1.b, Vn.b
 VIA_ENDCAP = 0.05               # V1.c1, M2.c1
 PSD_OVER_ACTIV = 0.18           # pSD.c
 PSD_PAST_GATE = 0.40            # pSD.i1
-NWELL_OVER_ACTIV = 0.62         # NW.c1, NW.e1
-NWELL_TO_ACTIV = 0.62           # NW.d1, NW.f1
+NWELL_OVER_ACTIV = 0.62         # NW.c1, NW.e1, and the same outside to Activ (NW.d1, NW.f1)
 NWELL_SPACE_OTHER_NET = 1.80    # NW.b1
-THICKGATEOX_OVER = 0.50         # TGO.a and TGO.c are 0.27 and 0.34
+THICKGATEOX_OVER = 0.50         # TGO.a and TGO.c ask 0.27 and 0.34
 
 # drawn dimensions
-STRIP = ACTIV_OVER_CONT + CONT_SIZE + ACTIV_OVER_CONT      # source or drain Activ, 0.30
-STRIP_METAL1 = VIA_SIZE + 2 * 0.01                        # wide enough to take a Via1
-STRIP_TO_GATE = CONT_SIZE / 2 + CONT_TO_GATE               # strip centre to gate edge
-ISLAND_GAP = 0.30                                          # Activ between islands (Act.b is 0.21)
-TAP = 0.44                                                 # tap and guard ring Activ width
-WIRE = 0.30                                                # Metal2 and Metal3 jumpers
+STRIP = ACTIV_OVER_CONT + CONT_SIZE + ACTIV_OVER_CONT   # source or drain Activ, 0.30
+STRIP_METAL1 = VIA_SIZE + 2 * 0.01                     # wide enough to take a Via1 (V1.c)
+STRIP_TO_GATE = CONT_SIZE / 2 + CONT_TO_GATE            # strip centre to gate edge
+ISLAND_GAP = 0.30                                       # Activ between islands (Act.b is 0.21)
+TAP = 0.44                                              # tap and guard ring Activ width
+WIRE = 0.30                                             # Metal2 and Metal3 jumpers
 
 # The gate contact sits 0.30 past the Activ edge rather than Cnt.e's 0.14, so
 # that its Metal1 bus clears the source and drain strips by M1.b.
@@ -53,7 +52,7 @@ GATE_CONT_OFFSET = 0.30
 GATE_POLY_REACH = GATE_CONT_OFFSET + CONT_SIZE + POLY_OVER_CONT
 GATE_BUS_INNER = GATE_CONT_OFFSET - METAL1_ENDCAP
 GATE_BUS_OUTER = GATE_CONT_OFFSET + CONT_SIZE + 0.15
-GATE_BUS_REACH = 0.25                                      # past the outer gate centres, for M1.d
+GATE_BUS_REACH = 0.25                                   # past the outer gate centres, for M1.d
 
 
 def snap(value):
@@ -67,18 +66,23 @@ def box(cell, layer, x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
-def label(cell, layer, text, x, y):
-    layer_number, texttype = TEXT[layer]
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
-
-
 def square(cell, layer, x, y, size):
     half = size / 2
     return box(cell, layer, x - half, y - half, x + half, y + half)
 
 
+def label(cell, layer, text, x, y):
+    layer_number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+
+def centre(shape):
+    return ((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2)
+
+
 def contact_count(length):
-    return int(math.floor((length - 2 * ACTIV_OVER_CONT - CONT_SIZE) / (CONT_SIZE + CONT_SPACE) + 1e-9)) + 1
+    room = length - 2 * ACTIV_OVER_CONT - CONT_SIZE
+    return int(math.floor(room / (CONT_SIZE + CONT_SPACE) + 1e-9)) + 1
 
 
 def contacts(cell, x0, y0, x1, y1):
@@ -86,9 +90,10 @@ def contacts(cell, x0, y0, x1, y1):
     pitch = CONT_SIZE + CONT_SPACE
     columns = contact_count(x1 - x0)
     rows = contact_count(y1 - y0)
-    assert columns > 0 and rows > 0, "no room for a contact"
+    if min(columns, rows) < 1:
+        raise ValueError(f"no room for a contact in {x1 - x0:.3f} x {y1 - y0:.3f} um")
     if min(columns, rows) > 4:
-        raise ValueError("contact array over 4 x 4 needs Cnt.b1 spacing")
+        raise ValueError("a contact array over 4 x 4 needs the Cnt.b1 spacing")
     start_x = snap((x0 + x1 - (columns - 1) * pitch) / 2)
     start_y = snap((y0 + y1 - (rows - 1) * pitch) / 2)
     for column in range(columns):
@@ -111,22 +116,44 @@ def wire(cell, layer, points, width=WIRE):
     """Manhattan wire through the points, square ends reaching half a width past them."""
     half = width / 2
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        box(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        box(cell, layer, min(xa, xb) - half, min(ya, yb) - half,
+            max(xa, xb) + half, max(ya, yb) + half)
+
+
+def join(cell, layer, a, b):
+    """Metal box spanning two boxes (their common bounding box)."""
+    return box(cell, layer, min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+
+
+def strap(cell, layer, a, b):
+    """Straight metal from box a to box b, as wide as the span they share."""
+    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+    if x1 > x0:
+        return box(cell, layer, x0, min(a[1], b[1]), x1, max(a[3], b[3]))
+    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+    if y1 <= y0:
+        raise ValueError(f"boxes {a} and {b} share no span")
+    return box(cell, layer, min(a[0], b[0]), y0, max(a[2], b[2]), y1)
+
+
+def interleave(strips, gate):
+    """Island pattern: the strips' nets with one gate net between each two."""
+    pattern = [strips[0]]
+    for net in strips[1:]:
+        pattern += [gate, net]
+    return pattern
 
 
 class Row:
     """A row of gate fingers and what the wiring needs of it."""
 
-    def __init__(self, y, width, length, pmos):
+    def __init__(self, y, width):
         self.y0 = y
         self.y1 = y + width
-        self.length = length
-        self.pmos = pmos
         self.strips = []          # (net, x, metal1 bottom, metal1 top)
         self.gates = []           # (net, x)
         self.buses = {}           # gate net: Metal1 box
         self.islands = []         # Activ boxes
-        self.implant = None
 
     @property
     def x0(self):
@@ -136,34 +163,35 @@ class Row:
     def x1(self):
         return self.islands[-1][2]
 
+    def strip(self, index):
+        """Metal1 box of a source or drain strip."""
+        _, x, bottom, top = self.strips[index]
+        return (x - STRIP_METAL1 / 2, bottom, x + STRIP_METAL1 / 2, top)
+
+    def strips_of(self, net):
+        return [self.strip(index) for index, strip in enumerate(self.strips) if strip[0] == net]
+
     def strip_x(self, net):
         return [x for strip_net, x, _, _ in self.strips if strip_net == net]
 
     def gate_x(self, net):
         return [x for gate_net, x in self.gates if gate_net == net]
 
-    def strips_of(self, net):
-        return [self.strip(index) for index, strip in enumerate(self.strips) if strip[0] == net]
 
-    def strip(self, index):
-        """Metal1 box of a source or drain strip."""
-        _, x, bottom, top = self.strips[index]
-        return (x - STRIP_METAL1 / 2, bottom, x + STRIP_METAL1 / 2, top)
-
-
-def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
+def finger_row(cell, x, y, width, length, islands, gate_sides, pmos):
     """Draws islands of fingers along x, each island a list [strip, gate, strip, ..., strip] of nets.
 
     Each gate net is contacted on one side ('top' or 'bottom'), where a Metal1 bus
     joins its fingers. x is the centre of the first strip, y the bottom of the Activ.
     """
-    row = Row(y, width, length, pmos)
+    row = Row(y, width)
     pitch = length + 2 * STRIP_TO_GATE
     cursor = x
     for island in islands:
         strip_nets = island[0::2]
         gate_nets = island[1::2]
-        assert len(strip_nets) == len(gate_nets) + 1
+        if len(strip_nets) != len(gate_nets) + 1:
+            raise ValueError(f"island {island} does not start and end on a strip")
         last = cursor + len(gate_nets) * pitch
         row.islands.append(box(cell, ACTIV, cursor - STRIP / 2, y, last + STRIP / 2, y + width))
 
@@ -173,7 +201,7 @@ def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
             _, bottom, _, top = contacts(cell, xc - STRIP / 2, y, xc + STRIP / 2, y + width)
             bottom -= METAL1_ENDCAP
             top += METAL1_ENDCAP
-            shortfall = 0.43 - (top - bottom)           # M1.d
+            shortfall = METAL1_AREA / STRIP_METAL1 + GRID - (top - bottom)
             if shortfall > 0:
                 bottom -= shortfall / 2
                 top += shortfall / 2
@@ -187,8 +215,10 @@ def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
             bottom = y - (GATE_POLY_REACH if side == "bottom" else POLY_ENDCAP)
             top = y + width + (GATE_POLY_REACH if side == "top" else POLY_ENDCAP)
             box(cell, GATPOLY, xc - length / 2, bottom, xc + length / 2, top)
-            contact_y = (y + width + GATE_CONT_OFFSET + CONT_SIZE / 2 if side == "top"
-                         else y - GATE_CONT_OFFSET - CONT_SIZE / 2)
+            if side == "top":
+                contact_y = y + width + GATE_CONT_OFFSET + CONT_SIZE / 2
+            else:
+                contact_y = y - GATE_CONT_OFFSET - CONT_SIZE / 2
             square(cell, CONT, xc, contact_y, CONT_SIZE)
             row.gates.append((net, snap(xc)))
         cursor = last + STRIP + ISLAND_GAP
@@ -202,11 +232,12 @@ def finger_row(cell, x, y, width, length, islands, pmos, gate_sides):
             bus_y0, bus_y1 = y + width + GATE_BUS_INNER, y + width + GATE_BUS_OUTER
         else:
             bus_y0, bus_y1 = y - GATE_BUS_OUTER, y - GATE_BUS_INNER
-        row.buses[net] = box(cell, METAL1, min(xs) - GATE_BUS_REACH, bus_y0, max(xs) + GATE_BUS_REACH, bus_y1)
+        row.buses[net] = box(cell, METAL1, min(xs) - GATE_BUS_REACH, bus_y0,
+                             max(xs) + GATE_BUS_REACH, bus_y1)
 
     if pmos:
-        row.implant = box(cell, PSD, row.x0 - PSD_OVER_ACTIV, y - PSD_PAST_GATE,
-                          row.x1 + PSD_OVER_ACTIV, y + width + PSD_PAST_GATE)
+        box(cell, PSD, row.x0 - PSD_OVER_ACTIV, y - PSD_PAST_GATE,
+            row.x1 + PSD_OVER_ACTIV, y + width + PSD_PAST_GATE)
     return row
 
 
@@ -215,19 +246,26 @@ def tap(cell, x0, y0, x1, y1, ptype):
     box(cell, ACTIV, x0, y0, x1, y1)
     contacts(cell, x0, y0, x1, y1)
     if ptype:
-        box(cell, PSD, x0 - PSD_OVER_ACTIV, y0 - PSD_OVER_ACTIV, x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV)
+        box(cell, PSD, x0 - PSD_OVER_ACTIV, y0 - PSD_OVER_ACTIV,
+            x1 + PSD_OVER_ACTIV, y1 + PSD_OVER_ACTIV)
     return box(cell, METAL1, x0, y0, x1, y1)
 
 
 def ring(cell, x0, y0, x1, y1, ptype, width=TAP):
-    """A guard ring of four taps whose outer edge is the given box."""
-    sides = [
+    """A guard ring of four taps whose outer edge is the given box.
+
+    Returns the Metal1 of its left, right, bottom and top sides.
+    """
+    return [
         tap(cell, x0, y0, x0 + width, y1, ptype),
         tap(cell, x1 - width, y0, x1, y1, ptype),
         tap(cell, x0 + width, y0, x1 - width, y0 + width, ptype),
         tap(cell, x0 + width, y1 - width, x1 - width, y1, ptype),
     ]
-    return sides
+
+
+def well(cell, x0, y0, x1, y1):
+    return box(cell, NWELL, x0, y0, x1, y1)
 
 
 def rail(cell, net, y, x0, x1, rows, width=0.5):
@@ -237,7 +275,8 @@ def rail(cell, net, y, x0, x1, rows, width=0.5):
     for row in rows:
         for strip_net, x, bottom, top in row.strips:
             if strip_net == net and x0 + reach <= x <= x1 - reach:
-                assert bottom + reach <= y <= top - reach, (net, x, y)
+                if not bottom + reach <= y <= top - reach:
+                    raise ValueError(f"rail {net} at y {y} misses the strip at x {x}")
                 via1(cell, x, y)
     return (net, y, x0, x1)
 
@@ -258,42 +297,24 @@ def drop(cell, x, y):
     via2(cell, x, y)
 
 
-def well(cell, x0, y0, x1, y1):
-    return box(cell, NWELL, x0, y0, x1, y1)
-
-
 def thick_oxide(cell):
     """Covers the whole cell with one ThickGateOx shape: every device is hv."""
-    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == ACTIV]
-    (x0, y0), (x1, y1) = gdstk.Cell("bounds").add(*[p.copy() for p in shapes]).bounding_box()
+    corners = [polygon.bounding_box() for polygon in cell.polygons
+               if (polygon.layer, polygon.datatype) == ACTIV]
+    x0 = min(low[0] for low, _ in corners)
+    y0 = min(low[1] for low, _ in corners)
+    x1 = max(high[0] for _, high in corners)
+    y1 = max(high[1] for _, high in corners)
     box(cell, THICKGATEOX, x0 - THICKGATEOX_OVER, y0 - THICKGATEOX_OVER,
         x1 + THICKGATEOX_OVER, y1 + THICKGATEOX_OVER)
-
-
-def join(cell, layer, a, b):
-    """Metal box spanning two boxes (their common bounding box)."""
-    return box(cell, layer, min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
-
-
-def strap(cell, layer, a, b):
-    """Straight metal from box a to box b, as wide as the span they share."""
-    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
-    if x1 > x0:
-        return box(cell, layer, x0, min(a[1], b[1]), x1, max(a[3], b[3]))
-    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
-    assert y1 > y0, "boxes share no span"
-    return box(cell, layer, min(a[0], b[0]), y0, max(a[2], b[2]), y1)
-
-
-def centre(shape):
-    return ((shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2)
 
 
 def booster_p():
     cell = gdstk.Cell("booster_p")
 
     # boost transistor in its vdda well
-    boost = finger_row(cell, 0, 0, 10, 0.5, [["vdda", "sense", "out"]], True, {"sense": "bottom"})
+    boost = finger_row(cell, 0, 0, 10, 0.5, [["vdda", "sense", "out"]], {"sense": "bottom"},
+                       pmos=True)
     boost_tap = tap(cell, -1.0, 0, -1.0 + TAP, 10, ptype=False)
     vdda = join(cell, METAL1, boost_tap, boost.strip(0))
     boost_well = well(cell, -1.0 - NWELL_OVER_ACTIV, -NWELL_OVER_ACTIV,
@@ -307,7 +328,8 @@ def booster_p():
     buses = []
     for index, (source, drain) in enumerate([("sense", "ca"), ("ca", "cb"), ("cb", "out")]):
         y = -0.7 + index * (well_height + NWELL_SPACE_OTHER_NET)
-        clamp = finger_row(cell, clamp_x, y, 0.5, 1.0, [[source, drain, drain]], True, {drain: "top"})
+        clamp = finger_row(cell, clamp_x, y, 0.5, 1.0, [[source, drain, drain]], {drain: "top"},
+                           pmos=True)
         clamp_tap = tap(cell, clamp_x - 0.9, y, clamp_x - 0.9 + TAP, y + 0.5, ptype=False)
         plates.append(join(cell, METAL1, clamp_tap, clamp.strip(0)))
         join(cell, METAL1, clamp.strip(1), clamp.buses[drain])
@@ -326,20 +348,22 @@ def booster_p():
         via1(cell, *end)
 
     # nmos load and its substrate tap
-    load = finger_row(cell, 4.0, 8.2, 2.5, 1.0, [["out", "bias", "vss"]], False, {"bias": "top"})
+    load = finger_row(cell, 4.0, 8.2, 2.5, 1.0, [["out", "bias", "vss"]], {"bias": "top"},
+                      pmos=False)
     load_tap = tap(cell, load.x1 + 0.47, load.y0, load.x1 + 0.47 + TAP, load.y1, ptype=True)
     vss = join(cell, METAL1, load_tap, load.strip(1))
 
     # output
+    out_x = boost.strip_x("out")[0]
     out_y = 9.0
     clamp_out = (jumper_x, centre(buses[2])[1])
-    rail(cell, "out", out_y, boost.strip_x("out")[0] - 0.25, jumper_x + WIRE / 2, [boost, load], width=WIRE)
+    rail(cell, "out", out_y, out_x - 0.25, jumper_x + WIRE / 2, [boost, load], width=WIRE)
     wire(cell, METAL2, [(jumper_x, out_y), clamp_out])
     via1(cell, *clamp_out)
 
     # ports
     label(cell, METAL1, "sense", *centre(sense))
-    label(cell, METAL2, "out", boost.strip_x("out")[0], out_y)
+    label(cell, METAL2, "out", out_x, out_y)
     label(cell, METAL1, "bias", *centre(load.buses["bias"]))
     label(cell, METAL1, "vdda", *centre(vdda))
     label(cell, METAL1, "vss", *centre(vss))
@@ -351,31 +375,30 @@ def booster_n():
     cell = gdstk.Cell("booster_n")
 
     # follower in its own well on sf
-    pattern = []
-    for finger in range(7):
-        pattern += ["sf" if finger % 2 == 0 else "vss", "sense"]
-    pattern.append("vss")
-    follower = finger_row(cell, 0, 0, 10, 0.5, [pattern], True, {"sense": "bottom"})
+    follower = finger_row(cell, 0, 0, 10, 0.5, [interleave(["sf", "vss"] * 4, "sense")],
+                          {"sense": "bottom"}, pmos=True)
     follower_tap = tap(cell, -1.0, 0, -1.0 + TAP, 10, ptype=False)
     strap(cell, METAL1, follower_tap, follower.strip(0))
     follower_well = well(cell, -1.0 - NWELL_OVER_ACTIV, -NWELL_OVER_ACTIV,
                          follower.x1 + NWELL_OVER_ACTIV, 10 + NWELL_OVER_ACTIV)
 
     # bias source and load, sharing vdda, in a vdda well
-    # Their outer strips line up with the nmos below: sf over the tap column, out
-    # over the booster's drain.
+    # The load's drain sits right over the booster's drain, so that one Metal2
+    # line joins them.
     nmos_x = follower_well[2] + NWELL_SPACE_OTHER_NET + NWELL_OVER_ACTIV + 0.15 + 0.88
-    pair = finger_row(cell, nmos_x - 0.88, 5.0, 5, 1.0, [["sf", "bias", "vdda", "bias", "out"]], True,
-                      {"bias": "bottom"})
-    pair_tap = tap(cell, pair.x0, pair.y1 + 0.5, pair.x1, pair.y1 + 0.5 + TAP, ptype=False)
-    strap(cell, METAL1, pair_tap, pair.strip(1))
-    well(cell, pair.x0 - NWELL_OVER_ACTIV, pair.y0 - NWELL_OVER_ACTIV,
-         pair.x1 + NWELL_OVER_ACTIV, pair_tap[3] + NWELL_OVER_ACTIV)
+    supply = finger_row(cell, nmos_x - 0.88, 5.0, 5, 1.0, [["sf", "bias", "vdda", "bias", "out"]],
+                        {"bias": "bottom"}, pmos=True)
+    supply_tap = tap(cell, supply.x0, supply.y1 + 0.5, supply.x1, supply.y1 + 0.5 + TAP,
+                     ptype=False)
+    strap(cell, METAL1, supply_tap, supply.strip(1))
+    well(cell, supply.x0 - NWELL_OVER_ACTIV, supply.y0 - NWELL_OVER_ACTIV,
+         supply.x1 + NWELL_OVER_ACTIV, supply_tap[3] + NWELL_OVER_ACTIV)
 
     # booster, clamps and the substrate tap
-    boost = finger_row(cell, nmos_x, 1.5, 2.0, 1.5, [["vss", "sf", "out"]], False, {"sf": "top"})
-    clamps = finger_row(cell, nmos_x + 0.5, 0, 0.5, 1.0, [["sf", "out", "out", "sf", "sf"]], False,
-                        {"out": "top", "sf": "bottom"})
+    boost = finger_row(cell, nmos_x, 1.5, 2.0, 1.5, [["vss", "sf", "out"]], {"sf": "top"},
+                       pmos=False)
+    clamps = finger_row(cell, nmos_x + 0.5, 0, 0.5, 1.0, [["sf", "out", "out", "sf", "sf"]],
+                        {"out": "top", "sf": "bottom"}, pmos=False)
     substrate_tap = tap(cell, nmos_x - 1.4, 0, nmos_x - 1.4 + TAP, 3.5, ptype=True)
     strap(cell, METAL1, substrate_tap, boost.strip(0))
 
@@ -383,15 +406,17 @@ def booster_n():
     strap(cell, METAL1, clamps.strip(1), boost.strip(1))
     join(cell, METAL1, clamps.buses["out"], clamps.strip(1))
     sf_x = nmos_x - 0.6
-    sf_bar = box(cell, METAL1, sf_x - WIRE / 2, clamps.buses["sf"][1], clamps.x1 - 0.045, clamps.buses["sf"][3])
+    sf_bus = clamps.buses["sf"]
+    sf_bar = box(cell, METAL1, sf_x - WIRE / 2, sf_bus[1], clamps.strip(2)[2], sf_bus[3])
     strap(cell, METAL1, clamps.strip(0), sf_bar)
     strap(cell, METAL1, clamps.strip(2), sf_bar)
-    boost_gate = box(cell, METAL1, sf_x - WIRE / 2, boost.buses["sf"][1], boost.buses["sf"][2], boost.buses["sf"][3])
+    boost_bus = boost.buses["sf"]
+    boost_gate = box(cell, METAL1, sf_x - WIRE / 2, boost_bus[1], boost_bus[2], boost_bus[3])
 
     # sf
     sf_y = 7.5
     rail(cell, "sf", 3.5, follower.x0, follower.x1, [follower])
-    rail(cell, "sf", sf_y, follower.x0, sf_x + WIRE / 2, [follower, pair])
+    rail(cell, "sf", sf_y, follower.x0, sf_x + WIRE / 2, [follower, supply])
     wire(cell, METAL2, [(sf_x, sf_y), (sf_x, centre(sf_bar)[1])])
     via1(cell, sf_x, centre(sf_bar)[1])
     via1(cell, sf_x, centre(boost_gate)[1])
@@ -405,15 +430,15 @@ def booster_n():
 
     # out
     out_x = boost.strip_x("out")[0]
-    wire(cell, METAL2, [(out_x, 2.5), (out_x, pair.y0 + 0.5)])
+    wire(cell, METAL2, [(out_x, 2.5), (out_x, supply.y0 + 0.5)])
     via1(cell, out_x, 2.5)
-    via1(cell, out_x, pair.y0 + 0.5)
+    via1(cell, out_x, supply.y0 + 0.5)
 
     # ports
     label(cell, METAL1, "sense", *centre(follower.buses["sense"]))
     label(cell, METAL2, "out", out_x, 4.0)
-    label(cell, METAL1, "bias", *centre(pair.buses["bias"]))
-    label(cell, METAL1, "vdda", *centre(pair_tap))
+    label(cell, METAL1, "bias", *centre(supply.buses["bias"]))
+    label(cell, METAL1, "vdda", *centre(supply_tap))
     label(cell, METAL1, "vss", *centre(substrate_tap))
     thick_oxide(cell)
     return cell
@@ -440,35 +465,41 @@ def pair_half(pairs):
 def ref_ota():
     cell = gdstk.Cell("ref_ota")
     rails = []
-    pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
 
-    # left column: the substrate ring, its bar, and the pair's n-tap ring
-    # From the bottom: ring, sinks, bar, pair well (n-tap ring, pair), ring.
+    # substrate ring, bar and the pair's n-tap ring
+    # The left column holds, from the bottom: ring, sinks, bar, the pair's well
+    # inside its own n-tap ring, ring. The pair and the sinks are centred on x = 0.
     ring_x = 25.82
     ring_top = 69.26
     ring(cell, -ring_x, 0, ring_x, ring_top, ptype=True)
-    bar = tap(cell, -ring_x + TAP, 23.0, ring_x - TAP, 23.0 + TAP, ptype=True)
+    tap(cell, -ring_x + TAP, 23.0, ring_x - TAP, 23.0 + TAP, ptype=True)
     pair_ring_x = 24.14
+    pair_ring_y0 = 24.7
     pair_y = 26.14
     pair_width = 40.0
-    pair_ring = ring(cell, -pair_ring_x, 24.7, pair_ring_x, pair_y + pair_width + 1.44, ptype=False)
-    well(cell, -pair_ring_x - NWELL_OVER_ACTIV, 24.7 - NWELL_OVER_ACTIV,
-         pair_ring_x + NWELL_OVER_ACTIV, pair_y + pair_width + 1.44 + NWELL_OVER_ACTIV)
+    pair_ring_y1 = pair_y + pair_width + 1.44
+    pair_ring = ring(cell, -pair_ring_x, pair_ring_y0, pair_ring_x, pair_ring_y1, ptype=False)
+    well(cell, -pair_ring_x - NWELL_OVER_ACTIV, pair_ring_y0 - NWELL_OVER_ACTIV,
+         pair_ring_x + NWELL_OVER_ACTIV, pair_ring_y1 + NWELL_OVER_ACTIV)
 
     # input pair
     # Fingers go in twos sharing a drain, ABBA three times on each side of a
     # central n-tap column. The column keeps every part of the pair within 20 um
     # of a well tie (LU.a), which the ring alone misses by a micron at the middle
     # of the 40 um fingers. Two shorted dummies close each end.
+    pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
     dummy = ["vdda"] * 5
     half = pair_half("ABBA" * 3)
-    centre_tap = tap(cell, -TAP / 2, pair_y, TAP / 2, pair_y + pair_width, ptype=False)
-    half_start = TAP / 2 + 0.35 + STRIP / 2
+    tap(cell, -TAP / 2, pair_y, TAP / 2, pair_y + pair_width, ptype=False)
+    centre_gap = 0.35                       # pSD to the column's n+ (pSD.d1), with room
+    half_start = TAP / 2 + centre_gap + STRIP / 2
     half_length = 24 * (0.45 + 2 * STRIP_TO_GATE) + STRIP
     dummy_length = 2 * (0.45 + 2 * STRIP_TO_GATE) + STRIP
-    left_start = -(half_start - STRIP / 2 + half_length + ISLAND_GAP + dummy_length) + STRIP / 2
-    pair_left = finger_row(cell, left_start, pair_y, pair_width, 0.45, [dummy, half], True, pmos_sides)
-    pair_right = finger_row(cell, half_start, pair_y, pair_width, 0.45, [half, dummy], True, pmos_sides)
+    left_start = STRIP / 2 - (half_start - STRIP / 2 + half_length + ISLAND_GAP + dummy_length)
+    pair_left = finger_row(cell, left_start, pair_y, pair_width, 0.45, [dummy, half], pmos_sides,
+                           pmos=True)
+    pair_right = finger_row(cell, half_start, pair_y, pair_width, 0.45, [half, dummy], pmos_sides,
+                            pmos=True)
     vinp = join(cell, METAL1, pair_left.buses["vinp"], pair_right.buses["vinp"])
     vinn = join(cell, METAL1, pair_left.buses["vinn"], pair_right.buses["vinn"])
 
@@ -484,56 +515,68 @@ def ref_ota():
     # folding sinks
     # Two halves of ABBAABBA pairs sharing a drain, the reference between them
     # and level with their tops, so that one gate bus joins all three.
-    sink_half = ["vss"]
-    for device in "ABBAABBA":
-        drain = "f1" if device == "A" else "f2"
-        sink_half += ["nsink", drain, "nsink", "vss"]
+    sink_drains = ["f1", "f2", "f2", "f1"] * 2
+    sink_half = interleave(["vss"] + [net for drain in sink_drains for net in (drain, "vss")],
+                           "nsink")
     sink_y = 1.1
     sink_width = 21.0
     reference_width = 8.0
     reference_start = -(1.0 + 2 * STRIP_TO_GATE) / 2
     half_start = -reference_start + STRIP + ISLAND_GAP
     half_length = 16 * (1.0 + 2 * STRIP_TO_GATE)
-    sinks_left = finger_row(cell, -half_start - half_length, sink_y, sink_width, 1.0, [sink_half], False,
-                            {"nsink": "top"})
-    sinks_right = finger_row(cell, half_start, sink_y, sink_width, 1.0, [sink_half], False, {"nsink": "top"})
-    reference = finger_row(cell, reference_start, sink_y + sink_width - reference_width, reference_width, 1.0,
-                           [["vss", "nsink", "nsink"]], False, {"nsink": "top"})
+    nmos_sides = {"nsink": "top"}
+    sinks_left = finger_row(cell, -half_start - half_length, sink_y, sink_width, 1.0, [sink_half],
+                            nmos_sides, pmos=False)
+    sinks_right = finger_row(cell, half_start, sink_y, sink_width, 1.0, [sink_half], nmos_sides,
+                             pmos=False)
+    reference = finger_row(cell, reference_start, sink_y + sink_width - reference_width,
+                           reference_width, 1.0, [["vss", "nsink", "nsink"]], nmos_sides,
+                           pmos=False)
     nsink_bus = join(cell, METAL1, sinks_left.buses["nsink"], sinks_right.buses["nsink"])
     strap(cell, METAL1, reference.strips_of("nsink")[0], nsink_bus)
     sinks = [sinks_left, reference, sinks_right]
 
-    # right column, from the bottom: cascodes, then a vdda well with the pmos
+    # nmos cascodes and the booster reference
+    # The right column holds the nmos over the ring's bottom row, then a vdda
+    # well with the pmos cascodes, the tops, the tail and the bias devices.
     column_x = 28.0 + STRIP / 2
-    ncasc = finger_row(cell, column_x, 2.5, 10.0, 0.5, abba_islands("f1", "mirror", "gn1", "f2", "vout", "gn2"),
-                       False, {"gn1": "top", "gn2": "bottom"})
-    bref_n = finger_row(cell, 41.0 + STRIP / 2, 5.0, 2.5, 1.0, [["nboost", "nboost", "vss"]], False,
-                        {"nboost": "top"})
+    ncasc = finger_row(cell, column_x, 2.5, 10.0, 0.5,
+                       abba_islands("f1", "mirror", "gn1", "f2", "vout", "gn2"),
+                       {"gn1": "top", "gn2": "bottom"}, pmos=False)
+    bref_n = finger_row(cell, 41.0 + STRIP / 2, 5.0, 2.5, 1.0, [["nboost", "nboost", "vss"]],
+                        {"nboost": "top"}, pmos=False)
     join(cell, METAL1, bref_n.strip(0), bref_n.buses["nboost"])
-    bottom_row = tap(cell, ring_x, 0, 43.54, TAP, ptype=True)
-    bref_tap = tap(cell, 43.54 - TAP, TAP, 43.54, 8.0, ptype=True)
+    right_edge = 43.54
+    bottom_row = tap(cell, ring_x, 0, right_edge, TAP, ptype=True)
+    bref_tap = tap(cell, right_edge - TAP, TAP, right_edge, 8.0, ptype=True)
     strap(cell, METAL1, bref_tap, bref_n.strip(1))
 
+    # pmos well
     well_ring = ring(cell, 27.06, 13.82, 42.84, 64.24, ptype=False)
-    well(cell, 27.06 - NWELL_OVER_ACTIV, 13.82 - NWELL_OVER_ACTIV, 42.84 + NWELL_OVER_ACTIV, 64.24 + NWELL_OVER_ACTIV)
-    pcasc = finger_row(cell, column_x, 15.2, 10.0, 0.5, abba_islands("x1", "mirror", "gp1", "x2", "vout", "gp2"),
-                       True, {"gp1": "top", "gp2": "bottom"})
-    tops = ["x1"]
-    for device in "ABBAABBAAB":
-        tops += ["mirror", "vdda" if tops[-1] != "vdda" else ("x1" if device == "A" else "x2")]
-    top = finger_row(cell, column_x, 26.5, 10.0, 1.0, [tops], True, {"mirror": "top"})
-    tail_pattern = ["vdda"]
-    for finger in range(6):
-        tail_pattern += ["ibias", "tail" if finger % 2 == 0 else "vdda"]
-    tail = finger_row(cell, column_x, 38.2, 25.0, 1.0, [tail_pattern], True, {"ibias": "bottom"})
+    well(cell, 27.06 - NWELL_OVER_ACTIV, 13.82 - NWELL_OVER_ACTIV,
+         42.84 + NWELL_OVER_ACTIV, 64.24 + NWELL_OVER_ACTIV)
+    pcasc = finger_row(cell, column_x, 15.2, 10.0, 0.5,
+                       abba_islands("x1", "mirror", "gp1", "x2", "vout", "gp2"),
+                       {"gp1": "top", "gp2": "bottom"}, pmos=True)
+    # The tops share their vdda sources, which puts the fingers in the order ABBAABBAAB.
+    top_strips = ["x1", "vdda", "x2", "vdda"] * 2 + ["x1", "vdda", "x2"]
+    top = finger_row(cell, column_x, 26.5, 10.0, 1.0, [interleave(top_strips, "mirror")],
+                     {"mirror": "top"}, pmos=True)
+    tail = finger_row(cell, column_x, 38.2, 25.0, 1.0,
+                      [interleave(["vdda", "tail"] * 3 + ["vdda"], "ibias")],
+                      {"ibias": "bottom"}, pmos=True)
 
     # bias devices in two columns beside the tail, vdda strips facing
     small_a = tail.x1 + 0.9 + STRIP / 2
     small_b = small_a + 1.38 + STRIP + 1.2
-    ibias = finger_row(cell, small_a, 38.2, 10.0, 1.0, [["ibias", "ibias", "vdda"]], True, {"ibias": "bottom"})
-    sinkref = finger_row(cell, small_b, 38.2, 5.0, 1.0, [["vdda", "ibias", "nsink"]], True, {"ibias": "bottom"})
-    iboost = finger_row(cell, small_a, 49.5, 5.0, 1.0, [["iboost", "iboost", "vdda"]], True, {"iboost": "bottom"})
-    bref_p = finger_row(cell, small_b, 49.5, 5.0, 1.0, [["vdda", "iboost", "nboost"]], True, {"iboost": "bottom"})
+    ibias = finger_row(cell, small_a, 38.2, 10.0, 1.0, [["ibias", "ibias", "vdda"]],
+                       {"ibias": "bottom"}, pmos=True)
+    sinkref = finger_row(cell, small_b, 38.2, 5.0, 1.0, [["vdda", "ibias", "nsink"]],
+                         {"ibias": "bottom"}, pmos=True)
+    iboost = finger_row(cell, small_a, 49.5, 5.0, 1.0, [["iboost", "iboost", "vdda"]],
+                        {"iboost": "bottom"}, pmos=True)
+    bref_p = finger_row(cell, small_b, 49.5, 5.0, 1.0, [["vdda", "iboost", "nboost"]],
+                        {"iboost": "bottom"}, pmos=True)
     ibias_bus = join(cell, METAL1, tail.buses["ibias"], sinkref.buses["ibias"])
     join(cell, METAL1, ibias.strip(0), ibias.buses["ibias"])
     iboost_bus = join(cell, METAL1, iboost.buses["iboost"], bref_p.buses["iboost"])
@@ -556,19 +599,18 @@ def ref_ota():
         if net == "tail":
             rails.append(rail(cell, "tail", y, pair_x0, tail_x1 if at_tail else pair_x1,
                               pair_rows + ([tail] if at_tail else [])))
-            continue
-        if net == "vdda":
+        elif net == "vdda":
             rails.append(rail(cell, "vdda", y, -pair_ring_x, tail_x1, [tail]))
             for x in (centre(pair_ring[0])[0], 0, centre(pair_ring[1])[0], well_left):
                 via1(cell, x, y)
-            continue
-        rails.append(rail(cell, net, y, pair_x0, pair_x1, pair_rows))
-        if at_tail:
-            rails.append(rail(cell, "vdda", y, pair_ring_x - TAP - 0.05, tail_x1, [tail]))
-            via1(cell, centre(pair_ring[1])[0], y)
-            via1(cell, well_left, y)
+        else:
+            rails.append(rail(cell, net, y, pair_x0, pair_x1, pair_rows))
+            if at_tail:
+                rails.append(rail(cell, "vdda", y, pair_ring_x - TAP - 0.05, tail_x1, [tail]))
+                via1(cell, centre(pair_ring[1])[0], y)
+                via1(cell, well_left, y)
 
-    # sinks: f1 and f2 rails, two of them on to the nmos cascodes, and vss to the ring
+    # sinks: f1 and f2, two of their rails on to the nmos cascodes, vss to the ring
     sinks_x0 = sinks_left.x0
     sinks_x1 = sinks_right.x1
     for index in range(12):
@@ -587,7 +629,7 @@ def ref_ota():
         ys = [y for rail_net, y, _, _ in rails if rail_net == net]
         trunk(cell, net, x, min(ys), max(ys), rails, width=0.5)
 
-    # cascodes and the pmos tops
+    # cascodes and tops
     for net, y in (("mirror", 3.75), ("vout", 7.25), ("mirror", 10.75), ("vout", 12.1)):
         rails.append(rail(cell, net, y, ncasc.x0, ncasc.x1, [ncasc]))
     for index, net in enumerate(["x1", "mirror", "x2", "vout"] * 2):
@@ -608,36 +650,43 @@ def ref_ota():
     trunk(cell, "x1", 31.0, 16.0, 32.0, rails)
     trunk(cell, "x2", 32.0, 18.4, 34.4, rails)
 
-    # bias devices: vdda up to the ring, nsink down to the sinks, nboost down to bref_n
+    # bias devices' vdda, up to the well ring
     vdda_x = (ibias.x1 + sinkref.x0) / 2
     for y, rows in ((39.7, [ibias, sinkref]), (51.0, [iboost, bref_p])):
-        rail(cell, "vdda", y, ibias.strip_x("vdda")[0] - 0.25, sinkref.strip_x("vdda")[0] + 0.25, rows)
+        rail(cell, "vdda", y, ibias.strip_x("vdda")[0] - 0.25, sinkref.strip_x("vdda")[0] + 0.25,
+             rows)
     ring_top_y = centre(well_ring[3])[1]
     wire(cell, METAL2, [(vdda_x, 39.7), (vdda_x, ring_top_y)])
     via1(cell, vdda_x, ring_top_y)
 
+    # nsink, down to the sinks' gate bus
+    # It crosses to the left column in the gap between the pmos cascodes and the
+    # tops, then drops down beside the pmos well to the bus.
     nsink_x = sinkref.strip_x("nsink")[0]
     channel_x = 26.13
     crossing_y = 26.15
+    bus_y = centre(nsink_bus)[1]
     drop(cell, nsink_x, 41.7)
     wire(cell, METAL3, [(nsink_x, 41.7), (nsink_x, crossing_y)])
     via2(cell, nsink_x, crossing_y)
     wire(cell, METAL2, [(nsink_x, crossing_y), (channel_x, crossing_y)])
     via2(cell, channel_x, crossing_y)
-    wire(cell, METAL3, [(channel_x, crossing_y), (channel_x, centre(nsink_bus)[1])])
-    via2(cell, channel_x, centre(nsink_bus)[1])
-    wire(cell, METAL2, [(channel_x, centre(nsink_bus)[1]), (nsink_bus[2] - 0.2, centre(nsink_bus)[1])])
-    via1(cell, nsink_bus[2] - 0.2, centre(nsink_bus)[1])
+    wire(cell, METAL3, [(channel_x, crossing_y), (channel_x, bus_y)])
+    via2(cell, channel_x, bus_y)
+    wire(cell, METAL2, [(channel_x, bus_y), (nsink_bus[2] - 0.2, bus_y)])
+    via1(cell, nsink_bus[2] - 0.2, bus_y)
 
-    nboost_x = bref_p.strip_x("nboost")[0] + 0.6
-    nboost_bus = bref_n.buses["nboost"]
-    via1(cell, bref_p.strip_x("nboost")[0], 53.0)
-    wire(cell, METAL2, [(bref_p.strip_x("nboost")[0], 53.0), (nboost_x, 53.0)])
+    # nboost, down to bref_n
+    drain_x = bref_p.strip_x("nboost")[0]
+    nboost_x = drain_x + 0.6
+    nboost_x0, nboost_y = centre(bref_n.buses["nboost"])
+    via1(cell, drain_x, 53.0)
+    wire(cell, METAL2, [(drain_x, 53.0), (nboost_x, 53.0)])
     via2(cell, nboost_x, 53.0)
-    wire(cell, METAL3, [(nboost_x, 53.0), (nboost_x, centre(nboost_bus)[1])])
-    via2(cell, nboost_x, centre(nboost_bus)[1])
-    wire(cell, METAL2, [(nboost_x, centre(nboost_bus)[1]), (centre(nboost_bus)[0], centre(nboost_bus)[1])])
-    via1(cell, *centre(nboost_bus))
+    wire(cell, METAL3, [(nboost_x, 53.0), (nboost_x, nboost_y)])
+    via2(cell, nboost_x, nboost_y)
+    wire(cell, METAL2, [(nboost_x, nboost_y), (nboost_x0, nboost_y)])
+    via1(cell, nboost_x0, nboost_y)
 
     # ports
     label(cell, METAL1, "vinp", *centre(vinp))
@@ -651,7 +700,7 @@ def ref_ota():
     label(cell, METAL1, "gn2", *centre(ncasc.buses["gn2"]))
     label(cell, METAL1, "gp1", *centre(pcasc.buses["gp1"]))
     label(cell, METAL1, "gp2", *centre(pcasc.buses["gp2"]))
-    label(cell, METAL1, "nboost", *centre(nboost_bus))
+    label(cell, METAL1, "nboost", nboost_x0, nboost_y)
     label(cell, METAL1, "ibias", *centre(ibias_bus))
     label(cell, METAL1, "iboost", *centre(iboost_bus))
     label(cell, METAL1, "vdda", *centre(well_ring[1]))
@@ -667,16 +716,15 @@ def write(cell, folder):
 
 
 def main():
+    drawers = {"booster_p": booster_p, "booster_n": booster_n, "ref_ota": ref_ota}
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout", type=pathlib.Path)
-    parser.add_argument("--cell", action="append", help="draw only these cells")
+    parser.add_argument("--cell", action="append", choices=list(drawers),
+                        help="draw only this cell (repeatable)")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    drawers = {"booster_p": booster_p, "booster_n": booster_n, "ref_ota": ref_ota}
-    for name, drawer in drawers.items():
-        if arguments.cell and name not in arguments.cell:
-            continue
-        write(drawer(), arguments.out)
+    for name in arguments.cell or list(drawers):
+        write(drawers[name](), arguments.out)
 
 
 if __name__ == "__main__":
