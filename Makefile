@@ -4,9 +4,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/ampsar.toml
 
-.PHONY: all setup gmid budget cells test typical signoff check crossings offset100 clean
+.PHONY: all setup gmid budget cells layout layout_png layout_rules test typical signoff check crossings offset100 clean
 
-all: cosim cells
+all: cosim cells layout
 
 # Debian and PyPI packages that the build and tests use; the EDA tools and
 # the kit are part of the machine image
@@ -32,10 +32,23 @@ cells: cells/cap_dac.sp
 cells/cap_dac.sp: tools/gen_cap_dac.py
 	$(PYTHON) tools/gen_cap_dac.py
 
+# the reference buffer's leaves, drawn; the GDS stays in build/
+LAYOUT_CELLS := ref_ota booster_n booster_p
+layout:
+	$(PYTHON) tools/draw_ref_buffer.py --out build/layout
+
+# the README's picture of the drawn leaves (KLayout's Python module)
+layout_png: layout
+	$(PYTHON) tools/plot_layout.py --gds build/layout --out doc/img/ref_buffer_layout.png
+
+# LU.b and the wide-metal spacings, measured by our own script on the same GDS
+layout_rules: layout
+	$(PYTHON) -m ampsar.layout_rules $(LAYOUT_CELLS:%=build/layout/%.gds)
+
 # the converter at typical on the eight inputs
 # signoff sim exits non-zero while any adc_dc row is unmet or not measured yet;
 # its verdict stays printed, and the target fails only when the codes are missing.
-typical: cosim cells
+typical: cosim cells layout
 	@signoff sim $(SIGNOFF_CONFIG) adc_dc --corner tt || \
 		echo "typical: not every adc_dc row is met or measured at tt (listed above)"
 	$(PYTHON) -m ampsar.codes_report build/signoff/ampsar.sim.adc_dc/spec/adc_dc tt
@@ -45,7 +58,7 @@ test: cosim cells
 
 # The codes are read from the run's own records after it ends, so its verdict
 # is repeated as the last line.
-signoff: cosim cells
+signoff: cosim cells layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		name=$$(basename $$config .toml); \
@@ -55,7 +68,7 @@ signoff: cosim cells
 	for log in build/signoff-*.log; do tail -n 1 $$log; done; exit $$status
 
 # the project's test command
-check: test signoff
+check: test layout_rules signoff
 
 # Crossings of the specification's ranges that CI leaves out. The configuration
 # sits outside signoff/ so that CI never runs it. Each corner is a run of its own,
@@ -69,7 +82,7 @@ CROSSING_BENCHES := refbuf_loop refbuf_boost refbuf_step comp_noise comp_offset 
 	bias_startup switch_track comp_decide adc_dc
 JOBS ?= 2
 
-crossings: cosim cells
+crossings: cosim cells layout
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	git describe --always --dirty > $(CROSSINGS_OUT)/commit 2>/dev/null || \
@@ -86,7 +99,7 @@ crossings: cosim cells
 # The comparator offset from 100 samples at each corner, run once outside CI; CI's row
 # takes 30. Each corner's verdict is kept in its log.
 OFFSET_CORNERS := tt ss_hot ss_cold ff_cold
-offset100: cosim cells
+offset100: cosim cells layout
 	mkdir -p build/offset100
 	for corner in $(OFFSET_CORNERS); do \
 		signoff sim $(SIGNOFF_CONFIG) comp_offset --corner $$corner --samples 100 -j $(JOBS) \

@@ -1,6 +1,15 @@
 * refbuf_loop: reference buffer loop gain and phase margin into the DAC and decap
 .include $ROOT/cells/ref_buffer.sp
 
+* The buffer's load and bias, for configurations that list only the buffer's
+* leaves; where they are listed cells too, signoff uses its own copies.
+.include $ROOT/cells/bias_gen.sp
+.include $ROOT/cells/ref_decap.sp
+.include $ROOT/cells/dac_driver.sp
+.include $ROOT/cells/cap_dac.sp
+.include $ROOT/cells/level_shifter.sp
+.include $ROOT/cells/sample_switch.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
