@@ -32,7 +32,7 @@ def main(run_folder="build/signoff/ampsar/spec/adc_dc", *corners):
     folder = pathlib.Path(run_folder)
     corners = corners or tuple(CORNERS)
     columns, missing = read_columns(folder, corners)
-    print(f"Converter codes from {folder} (transistors, schematic)")
+    print(f"Converter codes from {folder} (transistors; the buffer extracted, the other blocks schematic)")
     if columns:
         for line in table(columns, corners):
             print(line)

@@ -261,3 +261,46 @@ fewer iterations, and slots of four clocks, with the reset asserted just after t
 bit-6 strobe: 25 s at ff_cold and 26 s at tt with signoff sim on one thread. Against
 the earlier deck at ff_cold the residues moved by up to 3 uV and the strobe error by
 0.1 uV.
+
+Buffer operating point lost with the cell's nodesets
+----------------------------------------------------
+Once the buffer was split into leaves, its nodesets left the drawn cell, and every
+buffer bench fell back to ngspice's transient operating point, at tt too. Nodesets put
+back by hierarchical name help only near each corner's own point: on the loop's high-gain
+nodes (gp2, mirror, tail, nsink and gn2) an error of 0.1 V sent Newton back to the
+fallback at ss_cold, so no single set of values holds at every corner. A 1 Tohm node
+shunt and larger iteration limits (itl1, itl2) did not help. The benches now start
+Newton from values that follow vdda on the PMOS side, which brings refbuf_loop to its
+point without the fallback at tt, ss_hot and ff_cold, and every AC and noise bench
+checks its point by 20 us of transient from it: a true DC solution holds still. The
+first limit of that check, 50 uV, was below the solver's own tolerance (reltol 1e-4 is
+90 uV on vref), and refbuf_loop's point at ff_cold moved by 203 uV within it; the limit
+is now 1 mV. These figures are from signoff sim of refbuf_loop at each corner, one
+thread, on the schematic leaves.
+
+Loop gain read from the voltage alone
+-------------------------------------
+The buffer's main loop was broken by a 0 V source at the pair's gate and read as a
+voltage ratio, which ignores the current that the 960 um pair's gate takes near
+crossover. Read with Middlebrook's two injections at the same point, the phase margin
+at ff_cold came out 63.0 degrees against 70.0 from the voltage alone, and 67.2 against
+73.7 at tt (refbuf_loop, which prints both, by signoff sim on the schematic leaves).
+The loop gain at 10 Hz is the same either way. Both figures are printed, and the row
+takes the two-injection one.
+
+Device probes lost in the extraction
+------------------------------------
+refbuf_loop read each folding sink's and NMOS cascode's Vdsat from the device
+(``@n.xbuf.xmn_sink1...[vdss]``), but an extracted netlist renumbers its devices, so
+these names vanish once the OTA is drawn. The bench now drives a copy of each device,
+sized as in ref_ota, with ideal copies of its terminal voltages and reads Vdsat from
+the copy.
+
+A deck without the core supply
+------------------------------
+The first deck for the buffer's own configuration drove the buffer alone from ideal bias
+currents into a 5 pF cap_cmim. signoff refused it, because the deck never uses {vdd},
+which every corner sets. The configuration now runs refbuf_loop itself, which includes
+the cells of the load (DAC, drivers, switches, decap, bias) from cells/. Where those are
+listed cells, as in signoff/ampsar.toml, signoff replaces the included copies with its
+own, so both configurations simulate the same circuit.
