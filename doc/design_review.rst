@@ -150,8 +150,9 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        logic holds the decision. A decision counts only from one output high, and
        a bit with none by the end of its strobe reads as below.
      - comp_decide: no wrong decision at any corner, and the preamp's error at
-       the strobe 3.4 uV (ff_cold) to 49 uV (ss_hot) referred to its input; none
-       at the four crossings either (``make crossings``, on 272e211). Row
+       the strobe 3.7 uV (ff_cold) to 52 uV (ss_hot) referred to its input, with
+       the buffer extracted (CI run of 2026-12-25 on b8fc659); none at the four
+       crossings either (``make crossings``, on 272e211, schematic buffer). Row
        comparator_decisions (at most 0 wrong decisions). adc_dc's mid-scale input
        covers the balanced latch.
    * - F2
@@ -180,9 +181,19 @@ clone with an empty HOME, 8 cores) unless a row names another run.
      - The reference buffer holds five 0 V probes and nodesets that a drawn and
        extracted cell cannot keep, and its loop break sits at a large gate.
      - blocks the extracted buffer rows
-     - Not done here. The buffer is restructured and drawn in the next step of the
-       work, listed in signoff/pending as ref_buffer_layout.
-     - not run yet
+     - The buffer is three drawn leaves (ref_ota, booster_n, booster_p) and a
+       netlist, cells/ref_buffer.sp, that closes the unity feedback and the four
+       boost loops; its ref_buffer_open keeps every loop open, so that
+       refbuf_loop and refbuf_boost break one loop and close the others. Each
+       break is read with Middlebrook's two injections. No ideal element is left
+       in a drawn cell. The nodesets are in the benches by hierarchical name, and
+       each AC and noise bench checks its operating point by 20 us of transient
+       drift, because some corners still reach it through the transient fallback.
+     - signoff/ref_buffer.toml: DRC and LVS clean on the three leaves. refbuf_loop,
+       refbuf_boost and refbuf_step on the extracted leaves at every corner: loop
+       gain 93.9 dB (ss_hot), phase margin 66.8 deg (ff_cold; the voltage
+       injection alone reads 72.0), boost loops 59.8 deg, settling 0.698 mV (CI
+       run of 2026-12-25 on b8fc659)
    * - F5
      - The error budget printed its assumptions (55 fF of top-plate capacitance,
        a 1.06 ns switch, 123 uV of noise) and had no decision-error line.
@@ -190,6 +201,7 @@ clone with an empty HOME, 8 cores) unless a row names another run.
      - make budget reads the figures of a sign-off run (gain error, switch time
        constants, comparator noise, buffer settling and comp_decide's strobe
        error) and names the bench, figure and corner of each and the run's report.
-     - make budget after make check: 0.367 LSB rms in all and 59.0 dB against
-       the allocation's 0.40 LSB and 58.2 dB. The buffer's settling term, 0.19 LSB from
-       0.574 mV at ss_hot, is over its 0.15 LSB, and the other terms leave room for it
+     - make budget on the CI run of 2026-12-25 on b8fc659 (buffer extracted): 0.390
+       LSB rms in all and 58.4 dB against the allocation's 0.40 LSB and 58.2 dB. The
+       buffer's settling term, 0.229 LSB from 0.698 mV at ss_hot, is over its 0.15
+       LSB, and the other terms leave just enough room for it

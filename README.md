@@ -49,73 +49,87 @@ capacitor.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on commit 57a1440: `.ci/run` on a clean clone
-with an empty HOME, which ran `make check` and `signoff run` at the four corners, in
-8 min 29 s on 8 cores (42 CPU-minutes). The run on 272e211 before it, whose benches are
-the same, gave the same figures and codes. Every block is simulated from its hand-written
-schematic with estimated wire loads; nothing is drawn or extracted yet, so the rows
-that the specification sets on extracted netlists are met on the schematic only. Each
-figure is the worst over the corners (tt; ss at 125 C and -40 C with 1.08/2.97 V; ff at
--40 C with 1.32/3.63 V). The margin is the distance to the limit, as a share of the
-limit where the limit is a maximum. Rows marked (project) are the project's own, in
-`signoff/ampsar.toml`; the others are the specification's.
+Figures from the CI run of 2026-12-25 on commit b8fc659: `.ci/run` on a clean clone
+with an empty HOME, which drew the buffer, ran `make check`, the layout rule script
+and `signoff run` on the three configurations at the four corners, in 15 min 54 s on
+8 cores. The reference buffer's three leaves are drawn (see Layout below), and every
+bench that holds the buffer simulates their extracted netlists, with capacitance only.
+The other blocks are simulated from their hand-written schematics with estimated wire
+loads. The column "from" says which: extracted means the buffer's leaves extracted and
+the rest schematic. Each figure is the worst over the corners (tt; ss at 125 C and
+-40 C with 1.08/2.97 V; ff at -40 C with 1.32/3.63 V). The margin is the distance to
+the limit, as a share of the limit where the limit is a maximum. Rows marked (project)
+are the project's own, in `signoff/ampsar.toml`; the others are the specification's.
 
-| row | limit | figure | worst at | margin |
-|---|---|---|---|---|
-| buffer DC loop gain | 85 dB or more (95 stretch) | 93.9 dB | ss_hot | 8.9 dB (stretch missed by 1.1 dB) |
-| buffer phase margin into the DAC and decap | 55 deg or more | 70.1 deg | ff_cold | 15.1 deg |
-| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.574 mV | ss_hot | 35% |
-| boost loop phase margin, each of four | 45 deg or more | 57.8 deg | ff_cold | 12.8 deg |
-| comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.34 mV (2.25 to 2.34) | ss_hot | 22% |
-| comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.33 mV (2.25 to 2.33) | ff_cold | 22% |
-| comparator noise, an estimate from .noise (project) | 211 uV or less | 170 uV | ss_hot | 19% |
-| wrong decisions at +-0.5 LSB after the MSB step (project) | none | none at every corner | | in the strobe error below |
-| sampling-switch tracking distortion (project) | 0.10 LSB or less | 0.052 LSB | ss_hot | 48% |
-| bias start-up from a ramp and from the zero state | 2 us or less | 0.82 us | ss_hot | 59% |
-| start-up branch current once started | 0.1% or less | 7e-6 % | ss_hot | over 99.99% |
-| eight codes in order | met | met at every corner | | |
-| distance from the best-fit line | 2 LSB or less | 0.55 LSB | ff_cold | 73% |
-| gain error | within 2% | +1.56% (+1.38 to +1.56) | ss_hot | 22% |
-| power from both supplies at 2 MS/s | 4 mW or less at tt | 3.38 mW | tt | 15% |
-| peak voltage on lv nets from power-up on (project) | 1.5 V or less | 1.32 V | ff_cold | 12% |
-| buffer folding node (project) | 0.25 to 0.55 V | 0.284 to 0.463 V | ss_cold | 34 mV |
-| sink and NMOS cascode Vds - Vdsat (project) | 50 mV or more | 146 mV | ss_cold | 96 mV |
-| buffer offset (project) | within 2 mV | 0.029 mV | ff_cold | 99% |
-| SNDR at 0.9 of full scale | 58 dB or more (60 stretch) | not built yet | | |
-| model against transistors on the eight codes | 1 LSB or less | not built yet | | |
+| row | limit | figure | worst at | margin | from |
+|---|---|---|---|---|---|
+| buffer DC loop gain | 85 dB or more (95 stretch) | 93.9 dB | ss_hot | 8.9 dB (stretch missed by 1.1 dB) | extracted |
+| buffer phase margin into the DAC and decap | 55 deg or more | 66.8 deg | ff_cold | 11.8 deg | extracted |
+| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.698 mV | ss_hot | 21% | extracted |
+| boost loop phase margin, each of four | 45 deg or more | 59.8 deg | ff_cold | 14.8 deg | extracted |
+| comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.34 mV (2.25 to 2.34) | ss_hot | 22% | schematic |
+| comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.33 mV (2.25 to 2.33) | ff_cold | 22% | schematic |
+| comparator noise, an estimate from .noise (project) | 211 uV or less | 170 uV | ss_hot | 19% | schematic |
+| wrong decisions at +-0.5 LSB after the MSB step (project) | none | none at every corner | | in the strobe error below | extracted |
+| sampling-switch tracking distortion (project) | 0.10 LSB or less | 0.052 LSB | ss_hot | 48% | schematic |
+| bias start-up from a ramp and from the zero state | 2 us or less | 0.82 us | ss_hot | 59% | extracted |
+| start-up branch current once started | 0.1% or less | 7e-6 % | ss_hot | over 99.99% | extracted |
+| eight codes in order | met | met at every corner | | | extracted |
+| distance from the best-fit line | 2 LSB or less | 0.55 LSB | ff_cold | 73% | extracted |
+| gain error | within 2% | +1.56% (+1.38 to +1.56) | ss_hot | 22% | extracted |
+| power from both supplies at 2 MS/s | 4 mW or less at tt | 3.38 mW | tt | 15% | extracted |
+| peak voltage on lv nets from power-up on (project) | 1.5 V or less | 1.32 V | ff_cold | 12% | extracted |
+| buffer folding node (project) | 0.25 to 0.55 V | 0.284 to 0.463 V | ss_cold | 34 mV | extracted |
+| sink and NMOS cascode Vds - Vdsat (project) | 50 mV or more | 146 mV | ss_cold | 96 mV | extracted |
+| buffer offset (project) | within 2 mV | 0.029 mV | ff_cold | 99% | extracted |
+| SNDR at 0.9 of full scale | 58 dB or more (60 stretch) | not built yet | | | |
+| model against transistors on the eight codes | 1 LSB or less | not built yet | | | |
+
+The buffer's own configuration, `signoff/ref_buffer.toml`, ends SIGNOFF PASS in the
+same run: DRC and LVS are clean on the three leaves, and its loop-gain row, on the
+extracted leaves with the converter's DAC, drivers, switches, decap and bias as load,
+gives the same 93.9 dB at ss_hot.
 
 What the margins rest on:
 
 - The comparator decides right at every corner on residues of +0.88 and -0.88 mV just
   after a full-swing MSB decision of the other sign (`comp_decide`), because the DAC
-  moves on the latch's decision, 0.9 ns (ff_cold) to 1.8 ns (ss_cold) after the strobe,
-  and the preamp then has about 40 ns to settle. Its output's remaining error at the
-  strobe, referred to its input, is 3.4 uV at ff_cold and 49 uV at ss_hot, under 6%
-  of the 0.88 mV residue.
+  moves on the latch's decision, about 1 to 2 ns after the strobe, and the preamp then
+  has about 40 ns to settle. Its output's remaining error at the strobe, referred to its
+  input, is at most 52 uV (ss_hot), under 6% of the 0.88 mV residue.
 - The gain error holds 22% of its limit with the top-plate wiring worked out from a
   floorplan of the array (`tools/gen_cap_dac.py`, 28.8 fF to fixed nodes a side).
 - The comparator offset stays at 2.35 mV or less from 30 samples at every corner and
   both common modes. `make offset100` on commit 1cb9c27 (2026-12-25, the comparator's
-  cells as in 57a1440) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
+  cells as now) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
   and 2.06 mV at 0.9 V at tt, ss_hot, ss_cold and ff_cold from 100 samples.
-- `make budget` after that run puts the measured terms together: 0.367 LSB rms in
-  all, 59.0 dB, against the 0.40 LSB and 58.2 dB of the allocation. The buffer's
-  settling term (0.19 LSB, from 0.574 mV at ss_hot) is over its allocation of 0.15 LSB,
-  and the others leave room for it.
+- `make budget` on this run puts the measured terms together: 0.390 LSB rms in all,
+  58.4 dB, against the 0.40 LSB and 58.2 dB of the allocation. The buffer's settling
+  term (0.229 LSB, from 0.698 mV at ss_hot) is over its allocation of 0.15 LSB, and
+  the others leave just enough room for it. On the schematic leaves it was 0.574 mV;
+  the drawn OTA adds about 170 fF of wiring on each folding node, half of it from the
+  pair's drain strips beside its tail strips.
 
-The stretch row on loop gain is missed at ss_hot (93.9 against 95 dB). Eight benches
-reach their operating point only through ngspice's transient fallback (signoff notes
-each); the reference-buffer benches check the buffer's offset and the switch state
-after it, and the next step of the work, which draws the buffer, takes the AC and
-noise benches off the fallback.
+The phase margins are read with two injections at the loop's break (Middlebrook's
+method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
+prints the margin that a voltage injection alone would give, which reads 5 to 7 degrees
+higher. The stretch row on loop gain is missed at ss_hot (93.9 against 95 dB).
+
+Some corners of every bench still reach their operating point only through ngspice's
+transient fallback (signoff notes each). Each AC and noise bench therefore checks its
+point: 20 us of transient from it may move no node of the loop by 1 mV, which a point
+that has not settled would, and a true DC solution does not. The largest drift in this
+run is 11 uV at the corners (refbuf_boost at ss_hot) and 37 uV at the two crossings
+that CI runs. The transient benches check their own state before the step or
+conversion that they measure.
 
 Outside CI, `make crossings` runs each block's shortest bench at the four crossings of
 the specification's ranges that the corners leave out (`doc/crossings.rst`, which
 names its run). There the buffer's loop gain is 77.1 dB against 85 at ff, 125 C and
 1.08/2.97 V, where the DAC drivers' PMOS leak into vref; that row stands in
-`signoff/buffer_crossings.toml`, which CI runs, and in `signoff/pending` with its
-figure. Every other row is met at the crossings, except power, which the
-specification sets at tt alone (4.40 and 4.58 mW at the two hot crossings).
+`signoff/buffer_crossings.toml`, which CI runs (77.1 dB on the extracted leaves in
+this run), and in `signoff/pending` with its figure. Every other row is met at the
+crossings, except power, which the specification sets at tt alone.
 
 The eight codes of the same run:
 
@@ -134,17 +148,54 @@ The slope is above the ideal because the top-plate parasitics (the preamp pair,
 the switches and the wiring) attenuate the DAC steps while the sampled input
 keeps its full size, so every code lies a little further from mid-scale.
 
+## Layout
+
+The reference buffer is drawn as three leaves by a short gdstk script,
+`tools/draw_ref_buffer.py` (`make layout` writes the GDS into `build/layout/`; no GDS
+is committed). `cells/ref_buffer.sp` wires them: it closes the unity feedback and the
+four boost loops, and keeps estimated loads on the few nets between the leaves.
+
+![The drawn leaves: ref_ota, booster_n and booster_p](doc/img/ref_buffer_layout.png)
+
+| leaf | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|
+| ref_ota | 70.4 x 70.3 | 4943.5 | 727.1 |
+| booster_n (two placed) | 15.9 x 12.2 | 193.8 | 17.9 |
+| booster_p (two placed) | 8.7 x 12.6 | 110.4 | 5.9 |
+
+Areas and wiring are signoff's figures from the CI run above. The five leaves come to
+5552 um2 before the level above places them.
+
+In ref_ota the input pair is one row of 40 um fingers in twos that share a drain,
+ABBA three times on each side of a central n-tap column, with two shorted dummies at
+each end. The pair sits in a well of its own inside a contacted n-tap guard ring, with
+a p+ ring outside. The folding sinks are two halves of ABBAABBA pairs with their
+reference between them, symmetric about the pair's axis. The NMOS and PMOS cascodes
+and the PMOS tops each run ABBAABBAAB. The NMOS boosters' followers sit in a well of
+their own on their source, as do the PMOS boosters' clamp diodes.
+
+The project's own rule script, `python3 -m ampsar.layout_rules` (`make layout_rules`,
+run by CI), measures LU.b (every part of an N+ area outside a well within 20 um of a
+contacted substrate tie) and the wide-metal spacings of Metal1 to Metal5 and TopMetal2
+on the same GDS. On the drawn leaves the farthest N+ lies 11.3 um from a tie (ref_ota),
+and the least space beside a wide line is 0.28 um on Metal1 against 0.22, with no
+violation. The kit's own KLayout deck counts a whole diffusion shape as tied when any
+part of it is within 20 um, so the script is the stricter of the two.
+
 ## Getting started
 
 The machine needs the tools that the chip image provides (ngspice 45, Verilator,
 the IHP SG13G2 kit under `PDK_ROOT`) and the `signoff` command. `make setup` installs
-the Debian packages (make, g++, rsync, patch) and the PyPI packages (numpy, pytest)
-that the build and the tests use; every one of them is served as named.
+the Debian packages (make, g++, rsync, patch) and the PyPI packages (numpy, pytest,
+gdstk) that the build and the tests use; every one of them is served as named.
 
 | command | what it does |
 |---|---|
 | `make setup typical` | builds the logic's co-simulation library and runs the converter at typical on the eight DC inputs, printing the codes |
-| `make setup check` | runs the Python tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; this is what `.ci/run` calls |
+| `make setup check` | runs the Python tests, draws the buffer's leaves, runs the layout rule script on them and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; this is what `.ci/run` calls |
+| `make layout` | draws the reference buffer's leaves into `build/layout/` |
+| `make layout_rules` | LU.b and the wide-metal spacings on the drawn leaves, by the project's own script |
+| `make layout_png` | renders the drawn leaves into `doc/img/ref_buffer_layout.png` with KLayout's Python module |
 | `make gmid` | gm/ID tables of the lv and hv devices at the four corners, into `build/gmid/` |
 | `make budget` | prints the error budget and the block targets it sets, then the terms that the last sign-off run measured, each with its bench, figure and corner |
 | `make offset100 JOBS=3` | the comparator offset from 100 samples at each of the four corners, once outside CI |
@@ -153,49 +204,55 @@ that the build and the tests use; every one of them is served as named.
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of
-`signoff/ampsar.toml` at the corners of the specification (tt; ss at 125 C and
--40 C with 1.08 V and 2.97 V; ff at -40 C with 1.32 V and 3.63 V) and holds each
-figure to its row. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list,
-`signoff/pending`, which lists every row not met yet with its figure or reason and
-every part of the design not built yet.
+The project needs the `signoff` command. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, `signoff/pending`, which lists every row not met yet with its figure or reason
+and every part of the design not built yet. CI runs three configurations:
 
-Each bench runs at every corner; the times below are one run at tt on one
-thread, measured with `signoff sim` while designing (adc_dc and comp_decide as they
-took in the CI run above and alone, each on one thread).
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/ampsar.toml` | models | every bench at the corners of the specification (tt; ss at 125 C and -40 C with 1.08 V and 2.97 V; ff at -40 C with 1.32 V and 3.63 V), each figure against its row, with the buffer's leaves extracted |
+| `signoff/ref_buffer.toml` | analog | DRC and LVS on the three drawn leaves, their extraction, and the loop-gain row on them at the same corners |
+| `signoff/buffer_crossings.toml` | models | the buffer's rows at the two crossings where it once missed |
+
+Each bench runs at every corner. The times below are one run at tt on one thread:
+ngspice alone on the deck that `signoff sim` wrote, with the buffer's leaves extracted
+(`signoff sim` itself adds 12 to 20 s for the extraction, which `signoff run` does once).
 
 | bench | what it runs | time at tt | budget |
 |---|---|---|---|
-| adc_dc | the converter from ramped supplies on eight DC inputs | 4.7 to 5.8 min | 10 min |
+| adc_dc | the converter from ramped supplies on eight DC inputs | ADC_TIME | 10 min |
 | comp_offset | preamp and latch on one lumped cap_cmim a side, bisection, 30 samples | 6.2 s a sample | 10 s a sample |
-| comp_decide | the MSB step and the bit-7 decision on +-0.5 LSB, real buffer, DAC, switches, preamp, latch and logic | 26 s (25 s at ff_cold) | 30 s |
-| comp_noise | .noise of the preamp at both common modes | 3.6 s | 30 s |
+| comp_decide | the MSB step and the bit-7 decision on +-0.5 LSB, real buffer, DAC, switches, preamp, latch and logic | 27 s | 30 s |
+| comp_noise | .noise of the preamp at both common modes, each after its operating-point check | 6.3 s | 30 s |
 | switch_track | tracking time constant of the switches at three input levels | 12 s | 30 s |
-| refbuf_loop | buffer loop broken, real DAC, drivers, decap and bias | 1.5 s | 30 s |
-| refbuf_boost | each boost loop broken in turn | 1.9 s | 30 s |
-| refbuf_step | track, sample, MSB step from a real driver | 9.2 s | 30 s |
-| bias_startup | supply ramp and zero state, with the generator's consumers | 10 to 12 s | 30 s |
+| refbuf_loop | main loop broken with two injections, real DAC, drivers, decap and bias | 25 s | 30 s |
+| refbuf_boost | each boost loop broken in turn with two injections | 24 s | 30 s |
+| refbuf_step | track, sample, MSB step from a real driver | 25 s | 30 s |
+| bias_startup | supply ramp and zero state, with the generator's consumers | 20 s | 30 s |
 
-The whole of `.ci/run` took 8 min 29 s on 8 cores (42 CPU-minutes) in the run that
-made the Results above. It also runs `signoff/buffer_crossings.toml`, the buffer's
-rows at the two crossings where it once missed (13 s), whose loop-gain row is listed
-in `signoff/pending`.
+comp_offset and switch_track hold no buffer, and their times are from the schematic
+runs before the buffer was drawn. The whole of `.ci/run` took 15 min 54 s on 8 cores
+in the run that made the Results above, against 8 min 29 s with the schematic buffer.
 
-One fault is planted: `tests/faults/booster_positive_feedback.patch` crosses the
-inputs of the two PMOS boosters of the reference buffer, and signoff checks that
-buffer_settling then fails.
+Two faults are planted, each a patch that signoff applies to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/booster_positive_feedback.patch` | the inputs of the two PMOS boosters crossed in `cells/ref_buffer.sp` | buffer_settling |
+| `tests/faults/buffer_substrate_tie.patch` | booster_n drawn without its substrate tap | the layout rule script's LU.b check |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one leaf block a file, hand-written SPICE with the reason for each size beside the device (`cap_dac.sp` is written by `tools/gen_cap_dac.py`) |
+| `cells/` | one leaf block a file, hand-written SPICE with the reason for each size beside the device (`cap_dac.sp` is written by `tools/gen_cap_dac.py`), and `ref_buffer.sp`, the buffer's netlist of its leaves |
 | `top/ampsar.sp` | the top level, which the converter bench includes |
 | `rtl/` | the SAR logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a bench |
 | `ampsar/` | gm/ID tables, the error budget, the measurements of the benches |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `tools/` | the DAC array generator, the buffer's drawing script and the layout picture's script |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |
 | `crossings/` | the crossing corners, a configuration outside `signoff/` that CI does not run |
-| `doc/` | the design review table, the failures met on the way and the crossing runs |
+| `doc/` | the design review table, the failures met on the way, the crossing runs and the layout picture |
