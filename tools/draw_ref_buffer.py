@@ -178,11 +178,12 @@ class Row:
         return [x for gate_net, x in self.gates if gate_net == net]
 
 
-def finger_row(cell, x, y, width, length, islands, gate_sides, pmos):
+def finger_row(cell, x, y, width, length, islands, gate_sides, pmos, spans=None):
     """Draws islands of fingers along x, each island a list [strip, gate, strip, ..., strip] of nets.
 
     Each gate net is contacted on one side ('top' or 'bottom'), where a Metal1 bus
     joins its fingers. x is the centre of the first strip, y the bottom of the Activ.
+    A strip whose net is in spans is contacted only between the two heights given.
     """
     row = Row(y, width)
     pitch = length + 2 * STRIP_TO_GATE
@@ -198,7 +199,8 @@ def finger_row(cell, x, y, width, length, islands, gate_sides, pmos):
         # source and drain strips
         for index, net in enumerate(strip_nets):
             xc = cursor + index * pitch
-            _, bottom, _, top = contacts(cell, xc - STRIP / 2, y, xc + STRIP / 2, y + width)
+            low, high = (spans or {}).get(net, (y, y + width))
+            _, bottom, _, top = contacts(cell, xc - STRIP / 2, low, xc + STRIP / 2, high)
             bottom -= METAL1_ENDCAP
             top += METAL1_ENDCAP
             shortfall = METAL1_AREA / STRIP_METAL1 + GRID - (top - bottom)
@@ -295,6 +297,18 @@ def drop(cell, x, y):
     via1(cell, x, y)
     square(cell, METAL2, x, y, 0.4)
     via2(cell, x, y)
+
+
+def pickup(cell, net, y, x0, x1, rows):
+    """A Metal3 line along x, dropping to every strip of its net that it crosses."""
+    box(cell, METAL3, x0, y - WIRE / 2, x1, y + WIRE / 2)
+    reach = VIA_SIZE / 2 + VIA_ENDCAP
+    for row in rows:
+        for strip_net, x, bottom, top in row.strips:
+            if strip_net == net and x0 + reach <= x <= x1 - reach:
+                if not bottom + reach <= y <= top - reach:
+                    raise ValueError(f"line {net} at y {y} misses the strip at x {x}")
+                drop(cell, x, y)
 
 
 def thick_oxide(cell):
@@ -487,7 +501,12 @@ def ref_ota():
     # central n-tap column. The column keeps every part of the pair within 20 um
     # of a well tie (LU.a), which the ring alone misses by a micron at the middle
     # of the 40 um fingers. Two shorted dummies close each end.
+    # The drains are contacted only over the middle 8 um, which keeps most of
+    # their Metal1 away from the tail strips beside them. The diffusion carries
+    # the drain current the rest of the way.
     pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
+    pair_span = (pair_y + 16.0, pair_y + 24.0)
+    drain_spans = {"f1": pair_span, "f2": pair_span}
     dummy = ["vdda"] * 5
     half = pair_half("ABBA" * 3)
     tap(cell, -TAP / 2, pair_y, TAP / 2, pair_y + pair_width, ptype=False)
@@ -497,9 +516,9 @@ def ref_ota():
     dummy_length = 2 * (0.45 + 2 * STRIP_TO_GATE) + STRIP
     left_start = STRIP / 2 - (half_start - STRIP / 2 + half_length + ISLAND_GAP + dummy_length)
     pair_left = finger_row(cell, left_start, pair_y, pair_width, 0.45, [dummy, half], pmos_sides,
-                           pmos=True)
+                           pmos=True, spans=drain_spans)
     pair_right = finger_row(cell, half_start, pair_y, pair_width, 0.45, [half, dummy], pmos_sides,
-                            pmos=True)
+                            pmos=True, spans=drain_spans)
     vinp = join(cell, METAL1, pair_left.buses["vinp"], pair_right.buses["vinp"])
     vinn = join(cell, METAL1, pair_left.buses["vinn"], pair_right.buses["vinn"])
 
@@ -525,10 +544,12 @@ def ref_ota():
     half_start = -reference_start + STRIP + ISLAND_GAP
     half_length = 16 * (1.0 + 2 * STRIP_TO_GATE)
     nmos_sides = {"nsink": "top"}
+    sink_span = (4.0, 10.5)
+    drain_spans = {"f1": sink_span, "f2": sink_span}
     sinks_left = finger_row(cell, -half_start - half_length, sink_y, sink_width, 1.0, [sink_half],
-                            nmos_sides, pmos=False)
+                            nmos_sides, pmos=False, spans=drain_spans)
     sinks_right = finger_row(cell, half_start, sink_y, sink_width, 1.0, [sink_half], nmos_sides,
-                             pmos=False)
+                             pmos=False, spans=drain_spans)
     reference = finger_row(cell, reference_start, sink_y + sink_width - reference_width,
                            reference_width, 1.0, [["vss", "nsink", "nsink"]], nmos_sides,
                            pmos=False)
@@ -582,52 +603,47 @@ def ref_ota():
     iboost_bus = join(cell, METAL1, iboost.buses["iboost"], bref_p.buses["iboost"])
     join(cell, METAL1, iboost.strip(0), iboost.buses["iboost"])
 
-    # pair, tail and their vdda
-    # One grid of Metal2 rails over the pair, mirrored about its vdda rail in the
-    # middle. Tail rails run on to the tail transistor; where the pair has f1 or
-    # f2, the tail transistor has a vdda rail out to both well rings.
-    half_grid = ["tail", "f1", "tail", "f2"] * 3
-    grid = half_grid + ["vdda"] + half_grid[::-1]
+    # pair and tail
+    # The drains are picked up on Metal3 across the middle of the pair, and each
+    # line runs out to its own side between the pair's ring and the substrate
+    # ring, then down to the sinks. The sources are picked up on Metal2 well
+    # above the drains' Metal1 and run on to the tail transistor.
+    pair_rows = [pair_left, pair_right]
     pair_x0 = pair_left.strips_of("tail")[0][0] - 0.05
     pair_x1 = pair_right.strips_of("tail")[-1][2] + 0.05
     tail_x1 = tail.x1 + 0.1
-    pair_rows = [pair_left, pair_right]
-    well_left = centre(well_ring[0])[0]
-    for index, net in enumerate(grid):
-        y = pair_y + 2.0 + 1.5 * index
-        at_tail = tail.y0 + 0.45 <= y <= tail.y1 - 0.45
-        if net == "tail":
-            rails.append(rail(cell, "tail", y, pair_x0, tail_x1 if at_tail else pair_x1,
-                              pair_rows + ([tail] if at_tail else [])))
-        elif net == "vdda":
-            rails.append(rail(cell, "vdda", y, -pair_ring_x, tail_x1, [tail]))
-            for x in (centre(pair_ring[0])[0], 0, centre(pair_ring[1])[0], well_left):
-                via1(cell, x, y)
-        else:
-            rails.append(rail(cell, net, y, pair_x0, pair_x1, pair_rows))
-            if at_tail:
-                rails.append(rail(cell, "vdda", y, pair_ring_x - TAP - 0.05, tail_x1, [tail]))
-                via1(cell, centre(pair_ring[1])[0], y)
-                via1(cell, well_left, y)
+    margin_x = (pair_ring_x + NWELL_OVER_ACTIV + ring_x - TAP) / 2
+    f_lines = {"f1": (pair_y + 18.0, -margin_x), "f2": (pair_y + 22.0, margin_x)}
+    for net, (y, x) in f_lines.items():
+        pickup(cell, net, y, min(pair_x0, x - WIRE / 2), max(pair_x1, x + WIRE / 2), pair_rows)
+    for y in (53.0, 61.0):
+        rail(cell, "tail", y, pair_x0, tail_x1, pair_rows + [tail], width=WIRE)
 
-    # sinks: f1 and f2, two of their rails on to the nmos cascodes, vss to the ring
-    sinks_x0 = sinks_left.x0
-    sinks_x1 = sinks_right.x1
-    for index in range(12):
-        y = 2.0 + 1.75 * index
-        net = ["f1", "vss", "f2", "vss"][index % 4]
-        if net == "vss":
-            at_reference = reference.y0 + 0.45 <= y <= reference.y1 - 0.45
-            rails.append(rail(cell, "vss", y, -ring_x, ring_x, sinks if at_reference else sinks[::2]))
-            via1(cell, -ring_x + TAP / 2, y)
-            via1(cell, ring_x - TAP / 2, y)
-        elif ncasc.y0 + 0.45 <= y <= ncasc.y1 - 0.45:
-            rails.append(rail(cell, net, y, sinks_x0, ncasc.x1, sinks[::2] + [ncasc]))
-        else:
-            rails.append(rail(cell, net, y, sinks_x0, sinks_x1, sinks[::2]))
-    for net, x in (("f1", -1.5), ("f2", 1.5)):
-        ys = [y for rail_net, y, _, _ in rails if rail_net == net]
-        trunk(cell, net, x, min(ys), max(ys), rails, width=0.5)
+    # vdda of the tail transistor and the pair's well, from both well rings
+    well_left = centre(well_ring[0])[0]
+    for y in (41.0, 49.0, 57.0):
+        rail(cell, "vdda", y, pair_ring_x - TAP - 0.05, tail_x1, [tail], width=WIRE)
+        via1(cell, centre(pair_ring[1])[0], y)
+        via1(cell, well_left, y)
+    column_y = pair_y + pair_width - 0.25
+    ring_top_y = centre(pair_ring[3])[1]
+    via1(cell, 0, column_y)
+    wire(cell, METAL2, [(0, column_y), (0, ring_top_y)])
+    via1(cell, 0, ring_top_y)
+
+    # sinks: vss to the ring, f1 and f2 on to the nmos cascodes
+    for y in (2.0, 15.0, 20.0):
+        at_reference = reference.y0 + 0.45 <= y <= reference.y1 - 0.45
+        rail(cell, "vss", y, -ring_x, ring_x, sinks if at_reference else sinks[::2], width=WIRE)
+        via1(cell, -ring_x + TAP / 2, y)
+        via1(cell, ring_x - TAP / 2, y)
+    sink_lines = {"f1": 9.0, "f2": 5.5}
+    for net, y in sink_lines.items():
+        rails.append(rail(cell, net, y, min(sinks_left.x0, -margin_x - WIRE / 2), ncasc.x1,
+                          sinks[::2] + [ncasc], width=WIRE))
+        x = f_lines[net][1]
+        wire(cell, METAL3, [(x, y), (x, f_lines[net][0])])
+        via2(cell, x, y)
 
     # cascodes and tops
     for net, y in (("mirror", 3.75), ("vout", 7.25), ("mirror", 10.75), ("vout", 12.1)):
@@ -655,9 +671,9 @@ def ref_ota():
     for y, rows in ((39.7, [ibias, sinkref]), (51.0, [iboost, bref_p])):
         rail(cell, "vdda", y, ibias.strip_x("vdda")[0] - 0.25, sinkref.strip_x("vdda")[0] + 0.25,
              rows)
-    ring_top_y = centre(well_ring[3])[1]
-    wire(cell, METAL2, [(vdda_x, 39.7), (vdda_x, ring_top_y)])
-    via1(cell, vdda_x, ring_top_y)
+    well_top_y = centre(well_ring[3])[1]
+    wire(cell, METAL2, [(vdda_x, 39.7), (vdda_x, well_top_y)])
+    via1(cell, vdda_x, well_top_y)
 
     # nsink, down to the sinks' gate bus
     # It crosses to the left column in the gap between the pmos cascodes and the
@@ -692,8 +708,8 @@ def ref_ota():
     label(cell, METAL1, "vinp", *centre(vinp))
     label(cell, METAL1, "vinn", *centre(vinn))
     label(cell, METAL3, "vout", 30.0, 15.0)
-    label(cell, METAL2, "f1", sinks_x0 + 1.0, 2.0)
-    label(cell, METAL2, "f2", sinks_x0 + 1.0, 5.5)
+    label(cell, METAL2, "f1", sinks_left.x0 + 1.0, sink_lines["f1"])
+    label(cell, METAL2, "f2", sinks_left.x0 + 1.0, sink_lines["f2"])
     label(cell, METAL2, "x1", top.x0 + 1.0, 27.2)
     label(cell, METAL2, "x2", top.x0 + 1.0, 29.6)
     label(cell, METAL1, "gn1", *centre(ncasc.buses["gn1"]))
