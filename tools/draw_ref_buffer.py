@@ -501,11 +501,11 @@ def ref_ota():
     # central n-tap column. The column keeps every part of the pair within 20 um
     # of a well tie (LU.a), which the ring alone misses by a micron at the middle
     # of the 40 um fingers. Two shorted dummies close each end.
-    # The drains are contacted only over the middle 8 um, which keeps most of
+    # The drains are contacted only over the middle 5 um, which keeps most of
     # their Metal1 away from the tail strips beside them. The diffusion carries
     # the drain current the rest of the way.
     pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
-    pair_span = (pair_y + 16.0, pair_y + 24.0)
+    pair_span = (pair_y + 17.5, pair_y + 22.5)
     drain_spans = {"f1": pair_span, "f2": pair_span}
     dummy = ["vdda"] * 5
     half = pair_half("ABBA" * 3)
@@ -544,7 +544,7 @@ def ref_ota():
     half_start = -reference_start + STRIP + ISLAND_GAP
     half_length = 16 * (1.0 + 2 * STRIP_TO_GATE)
     nmos_sides = {"nsink": "top"}
-    sink_span = (4.0, 10.5)
+    sink_span = (5.0, 9.5)
     drain_spans = {"f1": sink_span, "f2": sink_span}
     sinks_left = finger_row(cell, -half_start - half_length, sink_y, sink_width, 1.0, [sink_half],
                             nmos_sides, pmos=False, spans=drain_spans)
@@ -613,7 +613,7 @@ def ref_ota():
     pair_x1 = pair_right.strips_of("tail")[-1][2] + 0.05
     tail_x1 = tail.x1 + 0.1
     margin_x = (pair_ring_x + NWELL_OVER_ACTIV + ring_x - TAP) / 2
-    f_lines = {"f1": (pair_y + 18.0, -margin_x), "f2": (pair_y + 22.0, margin_x)}
+    f_lines = {"f1": (pair_y + 18.5, -margin_x), "f2": (pair_y + 21.5, margin_x)}
     for net, (y, x) in f_lines.items():
         pickup(cell, net, y, min(pair_x0, x - WIRE / 2), max(pair_x1, x + WIRE / 2), pair_rows)
     for y in (53.0, 61.0):
