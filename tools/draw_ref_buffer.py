@@ -503,7 +503,8 @@ def ref_ota():
     # of the 40 um fingers. Two shorted dummies close each end.
     # The drains are contacted only over the middle 5 um, which keeps most of
     # their Metal1 away from the tail strips beside them. The diffusion carries
-    # the drain current the rest of the way.
+    # the drain current the rest of the way, a small series resistance that the
+    # capacitance-only extraction does not include.
     pmos_sides = {"vinp": "top", "vinn": "bottom", "vdda": "top"}
     pair_span = (pair_y + 17.5, pair_y + 22.5)
     drain_spans = {"f1": pair_span, "f2": pair_span}
@@ -543,6 +544,7 @@ def ref_ota():
     reference_start = -(1.0 + 2 * STRIP_TO_GATE) / 2
     half_start = -reference_start + STRIP + ISLAND_GAP
     half_length = 16 * (1.0 + 2 * STRIP_TO_GATE)
+    # Their drains are contacted only where the f1 and f2 lines cross, like the pair's.
     nmos_sides = {"nsink": "top"}
     sink_span = (5.0, 9.5)
     drain_spans = {"f1": sink_span, "f2": sink_span}
