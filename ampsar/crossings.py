@@ -125,7 +125,9 @@ def render(config, results, corners, benches, command, commit, runs_folder):
              "ranges also allow the crossings below, which CI does not run.",
              "Each bench was run once at each of them with ``signoff sim``, which printed",
              "every figure and judged it against the rows of the sign-off configuration.",
-             "The verdicts below are signoff's own.", "",
+             "The verdicts below are signoff's own. Each block is simulated as the",
+             "configuration sets it: from its layout's extraction where it has a",
+             "``layout`` key, from its schematic elsewhere.", "",
              "Corners", "-------", ""]
     body = []
     for name in corners:

@@ -304,3 +304,18 @@ which every corner sets. The configuration now runs refbuf_loop itself, which in
 the cells of the load (DAC, drivers, switches, decap, bias) from cells/. Where those are
 listed cells, as in signoff/ampsar.toml, signoff replaces the included copies with its
 own, so both configurations simulate the same circuit.
+
+Folding-node wiring of the first drawn OTA
+------------------------------------------
+The first drawing of ref_ota put 170 fF of wiring on each folding node, half of it
+coupling to tail: a grid of 25 Metal2 rails crossed every Metal1 strip of the pair, and
+the drain strips ran the full 40 um beside the source strips. On that extraction the
+buffer's error 18 ns after the MSB step rose from 0.574 mV (schematic) to 0.698 mV at
+ss_hot (CI run of 2026-12-25 on b8fc659), and the budget's settling term to 0.229 LSB.
+The drains are now contacted over the middle 5 um of each pair finger and 4.5 um of
+each sink finger, and picked up by one Metal3 line a node; the tail is picked up on
+Metal2 away from the drains. f1 and f2 carry 42 fF each and tail 101 fF, and
+refbuf_step at ss_hot gave 0.607 mV (signoff sim, one run). The salicided diffusion
+carries the drain current the rest of the way, a few ohms in series with each device
+that the capacitance-only extraction leaves out; the pair and the sinks are current
+sources, so it does not matter to the folding node.

@@ -170,7 +170,9 @@ In ref_ota the input pair is one row of 40 um fingers in twos that share a drain
 ABBA three times on each side of a central n-tap column, with two shorted dummies at
 each end. The pair sits in a well of its own inside a contacted n-tap guard ring, with
 a p+ ring outside. The folding sinks are two halves of ABBAABBA pairs with their
-reference between them, symmetric about the pair's axis. The NMOS and PMOS cascodes
+reference between them, symmetric about the pair's axis. The drains of both are
+contacted only over a few microns of each finger and picked up by one Metal3 line a
+node, which keeps the folding nodes' wiring at 42 fF each. The NMOS and PMOS cascodes
 and the PMOS tops each run ABBAABBAAB. The NMOS boosters' followers sit in a well of
 their own on their source, as do the PMOS boosters' clamp diodes.
 
@@ -217,11 +219,11 @@ and every part of the design not built yet. CI runs three configurations:
 
 Each bench runs at every corner. The times below are one run at tt on one thread:
 ngspice alone on the deck that `signoff sim` wrote, with the buffer's leaves extracted
-(`signoff sim` itself adds 12 to 20 s for the extraction, which `signoff run` does once).
+(`signoff sim` adds the time of its own extraction and bookkeeping to each call).
 
 | bench | what it runs | time at tt | budget |
 |---|---|---|---|
-| adc_dc | the converter from ramped supplies on eight DC inputs | ADC_TIME | 10 min |
+| adc_dc | the converter from ramped supplies on eight DC inputs | 6.0 min | 10 min |
 | comp_offset | preamp and latch on one lumped cap_cmim a side, bisection, 30 samples | 6.2 s a sample | 10 s a sample |
 | comp_decide | the MSB step and the bit-7 decision on +-0.5 LSB, real buffer, DAC, switches, preamp, latch and logic | 27 s | 30 s |
 | comp_noise | .noise of the preamp at both common modes, each after its operating-point check | 6.3 s | 30 s |
