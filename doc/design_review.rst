@@ -150,8 +150,8 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        logic holds the decision. A decision counts only from one output high, and
        a bit with none by the end of its strobe reads as below.
      - comp_decide: no wrong decision at any corner, and the preamp's error at
-       the strobe 3.7 uV (ff_cold) to 52 uV (ss_hot) referred to its input, with
-       the buffer extracted (CI run of 2026-12-25 on b8fc659); none at the four
+       the strobe 3.6 uV (ff_cold) to 51 uV (ss_hot) referred to its input, with
+       the buffer extracted (CI run of 2026-12-25 on 3d6a980); none at the four
        crossings either (``make crossings``, on 272e211, schematic buffer). Row
        comparator_decisions (at most 0 wrong decisions). adc_dc's mid-scale input
        covers the balanced latch.
@@ -191,9 +191,9 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        drift, because some corners still reach it through the transient fallback.
      - signoff/ref_buffer.toml: DRC and LVS clean on the three leaves. refbuf_loop,
        refbuf_boost and refbuf_step on the extracted leaves at every corner: loop
-       gain 93.9 dB (ss_hot), phase margin 66.8 deg (ff_cold; the voltage
-       injection alone reads 72.0), boost loops 59.8 deg, settling 0.698 mV (CI
-       run of 2026-12-25 on b8fc659)
+       gain 93.9 dB (ss_hot), phase margin 68.9 deg (ff_cold; the voltage
+       injection alone reads 74.4), boost loops 64.5 deg, settling 0.607 mV (CI
+       run of 2026-12-25 on 3d6a980)
    * - F5
      - The error budget printed its assumptions (55 fF of top-plate capacitance,
        a 1.06 ns switch, 123 uV of noise) and had no decision-error line.
@@ -201,7 +201,7 @@ clone with an empty HOME, 8 cores) unless a row names another run.
      - make budget reads the figures of a sign-off run (gain error, switch time
        constants, comparator noise, buffer settling and comp_decide's strobe
        error) and names the bench, figure and corner of each and the run's report.
-     - make budget on the CI run of 2026-12-25 on b8fc659 (buffer extracted): 0.390
-       LSB rms in all and 58.4 dB against the allocation's 0.40 LSB and 58.2 dB. The
-       buffer's settling term, 0.229 LSB from 0.698 mV at ss_hot, is over its 0.15
-       LSB, and the other terms leave just enough room for it
+     - make budget on the CI run of 2026-12-25 on 3d6a980 (buffer extracted): 0.373
+       LSB rms in all and 58.8 dB against the allocation's 0.40 LSB and 58.2 dB. The
+       buffer's settling term, 0.199 LSB from 0.607 mV at ss_hot, is over its 0.15
+       LSB, and the other terms leave room for it

@@ -315,7 +315,7 @@ ss_hot (CI run of 2026-12-25 on b8fc659), and the budget's settling term to 0.22
 The drains are now contacted over the middle 5 um of each pair finger and 4.5 um of
 each sink finger, and picked up by one Metal3 line a node; the tail is picked up on
 Metal2 away from the drains. f1 and f2 carry 42 fF each and tail 101 fF, and
-refbuf_step at ss_hot gave 0.607 mV (signoff sim, one run). The salicided diffusion
-carries the drain current the rest of the way, a few ohms in series with each device
-that the capacitance-only extraction leaves out; the pair and the sinks are current
-sources, so it does not matter to the folding node.
+refbuf_step at ss_hot gives 0.607 mV (CI run of 2026-12-25 on 3d6a980). The diffusion
+carries the drain current the rest of the way. That series resistance is left out by
+the capacitance-only extraction and was not simulated; since the pair and the sinks
+are current sources, it should matter little to the folding node.

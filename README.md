@@ -49,9 +49,9 @@ capacitor.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on commit b8fc659: `.ci/run` on a clean clone
+Figures from the CI run of 2026-12-25 on commit 3d6a980: `.ci/run` on a clean clone
 with an empty HOME, which drew the buffer, ran `make check`, the layout rule script
-and `signoff run` on the three configurations at the four corners, in 15 min 54 s on
+and `signoff run` on the three configurations at the four corners, in 17 min 5 s on
 8 cores. The reference buffer's three leaves are drawn (see Layout below), and every
 bench that holds the buffer simulates their extracted netlists, with capacitance only.
 The other blocks are simulated from their hand-written schematics with estimated wire
@@ -64,9 +64,9 @@ are the project's own, in `signoff/ampsar.toml`; the others are the specificatio
 | row | limit | figure | worst at | margin | from |
 |---|---|---|---|---|---|
 | buffer DC loop gain | 85 dB or more (95 stretch) | 93.9 dB | ss_hot | 8.9 dB (stretch missed by 1.1 dB) | extracted |
-| buffer phase margin into the DAC and decap | 55 deg or more | 66.8 deg | ff_cold | 11.8 deg | extracted |
-| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.698 mV | ss_hot | 21% | extracted |
-| boost loop phase margin, each of four | 45 deg or more | 59.8 deg | ff_cold | 14.8 deg | extracted |
+| buffer phase margin into the DAC and decap | 55 deg or more | 68.9 deg | ff_cold | 13.9 deg | extracted |
+| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.607 mV | ss_hot | 31% | extracted |
+| boost loop phase margin, each of four | 45 deg or more | 64.5 deg | ff_cold | 19.5 deg | extracted |
 | comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.34 mV (2.25 to 2.34) | ss_hot | 22% | schematic |
 | comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.33 mV (2.25 to 2.33) | ff_cold | 22% | schematic |
 | comparator noise, an estimate from .noise (project) | 211 uV or less | 170 uV | ss_hot | 19% | schematic |
@@ -96,24 +96,23 @@ What the margins rest on:
   after a full-swing MSB decision of the other sign (`comp_decide`), because the DAC
   moves on the latch's decision, about 1 to 2 ns after the strobe, and the preamp then
   has about 40 ns to settle. Its output's remaining error at the strobe, referred to its
-  input, is at most 52 uV (ss_hot), under 6% of the 0.88 mV residue.
+  input, is at most 51 uV (ss_hot), under 6% of the 0.88 mV residue.
 - The gain error holds 22% of its limit with the top-plate wiring worked out from a
   floorplan of the array (`tools/gen_cap_dac.py`, 28.8 fF to fixed nodes a side).
 - The comparator offset stays at 2.35 mV or less from 30 samples at every corner and
   both common modes. `make offset100` on commit 1cb9c27 (2026-12-25, the comparator's
   cells as now) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
   and 2.06 mV at 0.9 V at tt, ss_hot, ss_cold and ff_cold from 100 samples.
-- `make budget` on this run puts the measured terms together: 0.390 LSB rms in all,
-  58.4 dB, against the 0.40 LSB and 58.2 dB of the allocation. The buffer's settling
-  term (0.229 LSB, from 0.698 mV at ss_hot) is over its allocation of 0.15 LSB, and
-  the others leave just enough room for it. On the schematic leaves it was 0.574 mV;
-  the drawn OTA adds about 170 fF of wiring on each folding node, half of it from the
-  pair's drain strips beside its tail strips.
+- `make budget` on this run puts the measured terms together: 0.373 LSB rms in all,
+  58.8 dB, against the 0.40 LSB and 58.2 dB of the allocation. The buffer's settling
+  term (0.199 LSB, from 0.607 mV at ss_hot) is over its allocation of 0.15 LSB, and
+  the others leave room for it. On the schematic leaves it was 0.574 mV; the drawn
+  OTA adds 42 fF of wiring on each folding node.
 
 The phase margins are read with two injections at the loop's break (Middlebrook's
 method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
-prints the margin that a voltage injection alone would give, which reads 5 to 7 degrees
-higher. The stretch row on loop gain is missed at ss_hot (93.9 against 95 dB).
+prints the margin that a voltage injection alone would give, which reads about 5
+degrees higher (74.4 against 68.9 at ff_cold). The stretch row on loop gain is missed at ss_hot (93.9 against 95 dB).
 
 Some corners of every bench still reach their operating point only through ngspice's
 transient fallback (signoff notes each). Each AC and noise bench therefore checks its
@@ -159,7 +158,7 @@ four boost loops, and keeps estimated loads on the few nets between the leaves.
 
 | leaf | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
-| ref_ota | 70.4 x 70.3 | 4943.5 | 727.1 |
+| ref_ota | 70.4 x 70.3 | 4943.5 | 468.2 |
 | booster_n (two placed) | 15.9 x 12.2 | 193.8 | 17.9 |
 | booster_p (two placed) | 8.7 x 12.6 | 110.4 | 5.9 |
 
@@ -219,7 +218,8 @@ and every part of the design not built yet. CI runs three configurations:
 
 Each bench runs at every corner. The times below are one run at tt on one thread:
 ngspice alone on the deck that `signoff sim` wrote, with the buffer's leaves extracted
-(`signoff sim` adds the time of its own extraction and bookkeeping to each call).
+as drawn on b8fc659, whose devices are those of the final drawing (`signoff sim` adds
+the time of its own extraction and bookkeeping to each call).
 
 | bench | what it runs | time at tt | budget |
 |---|---|---|---|
@@ -234,7 +234,7 @@ ngspice alone on the deck that `signoff sim` wrote, with the buffer's leaves ext
 | bias_startup | supply ramp and zero state, with the generator's consumers | 20 s | 30 s |
 
 comp_offset and switch_track hold no buffer, and their times are from the schematic
-runs before the buffer was drawn. The whole of `.ci/run` took 15 min 54 s on 8 cores
+runs before the buffer was drawn. The whole of `.ci/run` took 17 min 5 s on 8 cores
 in the run that made the Results above, against 8 min 29 s with the schematic buffer.
 
 Two faults are planted, each a patch that signoff applies to a copy of the project:
