@@ -112,15 +112,16 @@ What the margins rest on:
 The phase margins are read with two injections at the loop's break (Middlebrook's
 method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
 prints the margin that a voltage injection alone would give, which reads about 5
-degrees higher (74.4 against 68.9 at ff_cold). The stretch row on loop gain is missed at ss_hot (93.9 against 95 dB).
+degrees higher (74.4 against 68.9 at ff_cold). The stretch row on loop gain is missed
+at ss_hot (93.9 against 95 dB).
 
-Some corners of every bench still reach their operating point only through ngspice's
-transient fallback (signoff notes each). Each AC and noise bench therefore checks its
-point: 20 us of transient from it may move no node of the loop by 1 mV, which a point
-that has not settled would, and a true DC solution does not. The largest drift in this
-run is 11 uV at the corners (refbuf_boost at ss_hot) and 37 uV at the two crossings
-that CI runs. The transient benches check their own state before the step or
-conversion that they measure.
+Eight of the nine benches still reach their operating point at some corners only
+through ngspice's transient fallback (signoff notes each). Each AC and noise bench
+therefore checks its point: 20 us of transient from it may move no node of the loop
+by 1 mV, which a point that has not settled would, and a true DC solution does not.
+The largest drift in this run is 11 uV at the corners (refbuf_boost at ss_hot) and
+37 uV at the two crossings that CI runs. The transient benches have no drift check of their own; refbuf_step
+checks the buffer's offset and the switch state before its step.
 
 Outside CI, `make crossings` runs each block's shortest bench at the four crossings of
 the specification's ranges that the corners leave out (`doc/crossings.rst`, which
