@@ -152,7 +152,7 @@ clone with an empty HOME, 8 cores) unless a row names another run.
      - comp_decide: no wrong decision at any corner, and the preamp's error at
        the strobe 3.6 uV (ff_cold) to 51 uV (ss_hot) referred to its input, with
        the buffer extracted (CI run of 2026-12-25 on 3d6a980); none at the four
-       crossings either (``make crossings``, on 272e211, schematic buffer). Row
+       crossings either (``make crossings``, on 3d6a980, buffer extracted). Row
        comparator_decisions (at most 0 wrong decisions). adc_dc's mid-scale input
        covers the balanced latch.
    * - F2
@@ -164,8 +164,8 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        by weight, and 28.8 fF to fixed nodes. A 2.6 um unit (C_T 5.40 pF) and a
        slower switch turn-off buy the margin.
      - adc_dc's gain_error: +1.38% to +1.56% (ss_hot) at the corners, 22% of the
-       limit to spare; up to +1.81% (ff_hot_low and ss_hot_bcs) at the crossings
-       (``make crossings``, on 272e211)
+       limit to spare; up to +1.80% (ff_hot_low and ss_hot_bcs) at the crossings
+       (``make crossings``, on 3d6a980)
    * - F3
      - 2.96 mV offset sigma from 30 samples at ss_hot, whose one-sided 95% bound
        is 3.8 mV, and the kit's hv PMOS length mismatch does not fall with width.

@@ -129,7 +129,8 @@ names its run). There the buffer's loop gain is 77.1 dB against 85 at ff, 125 C 
 1.08/2.97 V, where the DAC drivers' PMOS leak into vref; that row stands in
 `signoff/buffer_crossings.toml`, which CI runs (77.1 dB on the extracted leaves in
 this run), and in `signoff/pending` with its figure. Every other row is met at the
-crossings, except power, which the specification sets at tt alone.
+crossings, except power, which the specification sets at tt alone (4.40 and 4.58 mW at
+the two hot crossings). The page's run is on 3d6a980, with the buffer extracted.
 
 The eight codes of the same run:
 
