@@ -72,14 +72,14 @@ xrep_casc2 d_casc2 g_casc2 s_casc2 0 sg13_hv_nmos w=50u l=0.5u ng=5
 * Newton's start, near the typical point; the pmos side follows vdda
 * On the extracted leaves at ff_cold these hints alone sent the operating point
 * through a transient fallback that failed at the bias generator; a 1 Tohm
-* shunt on every node lets gmin stepping finish instead. Against the buffer's
-* output resistance of tens of Mohm it moves the loop gain by under 0.001 dB.
+* shunt on every node lets the fallback finish instead. At tt on the extracted
+* leaves it lowers the loop gain from 100.730 to 100.717 dB and leaves the phase
+* margin at 72.38 degrees.
 .option rshunt=1e12
 .nodeset v(xbuf.gn1)=1.25 v(xbuf.gn2)=1.28 v(xbuf.gp1)={vdda-2.1} v(xbuf.gp2)={vdda-2.1}
 + v(xbuf.xota.mirror)={vdda-1.22} v(xbuf.xota.tail)=1.99 v(xbuf.xota.nsink)=0.76 v(xbuf.nboost)=0.89
 + v(xbuf.xboostp1.ca)={vdda-1.21} v(xbuf.xboostp1.cb)={vdda-1.65} v(xbuf.xboostp2.ca)={vdda-1.21}
 + v(xbuf.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
-
 
 .control
 save vref vin on fb f1 f2 xbuf.gn1 xbuf.gn2 xbuf.xota.mirror i(va) i(vinj)

@@ -11,11 +11,11 @@
 xmp_src sf bias vdda vdda sg13_hv_pmos w=5u l=1u ng=1               $ 10 uA from the iboost mirror
 xmp_fol vss sense sf sf sg13_hv_pmos w=70u l=0.5u ng=7              $ gm/ID 18, weak inversion
 xmn_boost out sf vss vss sg13_hv_nmos w=2u l=1.5u ng=1              $ gm/ID 5.1, Vgs 0.99 V, hv_nmos tt
-xmp_load out bias vdda vdda sg13_hv_pmos w=5u l=1u ng=1
+xmp_load out bias vdda vdda sg13_hv_pmos w=5u l=1u ng=1              $ 10 uA, the booster's current
 
 * output clamps
 * The two diodes keep the output within about a threshold of the booster's
 * gate. In normal operation they carry under 0.2% of the booster current.
-xmn_clamphi out out sf vss sg13_hv_nmos w=0.5u l=1u ng=1
+xmn_clamphi out out sf vss sg13_hv_nmos w=0.5u l=1u ng=1            $ small, so that it leaks little
 xmn_clamplo sf sf out vss sg13_hv_nmos w=0.5u l=1u ng=1
 .ends booster_n

@@ -2,7 +2,7 @@
 .subckt ref_ota vinp vinn vout f1 f2 x1 x2 gn1 gn2 gp1 gp2 nboost ibias iboost vdda vss
 
 * as and ad are left to the kit model, which fills them in from w and ng
-* (182 um2 on each pair drain in the simulated netlist).
+* (182 um2 on each pair drain); the extraction gives the drawn ones.
 
 * input bias, 20 uA constant-gm in
 xmp_ibias ibias ibias vdda vdda sg13_hv_pmos w=10u l=1u ng=1        $ Vsg 1.0 V, gm/ID 5.3 at L 1, hv_pmos tt
@@ -42,7 +42,7 @@ xmp_casc2 vout gp2 x2 vdda sg13_hv_pmos w=50u l=0.5u ng=5
 * booster bias, 10 uA constant-current in
 * iboost is the gate line of the nmos boosters' sources and loads, nboost that
 * of the pmos boosters' loads.
-xmp_iboost iboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
-xmp_bref nboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1
-xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1
+xmp_iboost iboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1      $ the boosters' sources and loads copy it 1:1
+xmp_bref nboost iboost vdda vdda sg13_hv_pmos w=5u l=1u ng=1        $ 10 uA into the nmos reference
+xmn_bref nboost nboost vss vss sg13_hv_nmos w=2.5u l=1u ng=1        $ the pmos boosters' loads copy it 1:1
 .ends ref_ota

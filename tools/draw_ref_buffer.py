@@ -270,16 +270,21 @@ def well(cell, x0, y0, x1, y1):
     return box(cell, NWELL, x0, y0, x1, y1)
 
 
-def rail(cell, net, y, x0, x1, rows, width=0.5):
-    """A Metal2 rail along x, with a Via1 on every strip of its net that it crosses."""
-    box(cell, METAL2, x0, y - width / 2, x1, y + width / 2)
+def line_over_strips(cell, layer, net, y, x0, x1, rows, width, connect):
+    """A line along x that connects down to every strip of its net that it crosses."""
+    box(cell, layer, x0, y - width / 2, x1, y + width / 2)
     reach = VIA_SIZE / 2 + VIA_ENDCAP
     for row in rows:
         for strip_net, x, bottom, top in row.strips:
             if strip_net == net and x0 + reach <= x <= x1 - reach:
                 if not bottom + reach <= y <= top - reach:
-                    raise ValueError(f"rail {net} at y {y} misses the strip at x {x}")
-                via1(cell, x, y)
+                    raise ValueError(f"line {net} at y {y} misses the strip at x {x}")
+                connect(cell, x, y)
+
+
+def rail(cell, net, y, x0, x1, rows, width=0.5):
+    """A Metal2 rail along x, with a Via1 on every strip of its net that it crosses."""
+    line_over_strips(cell, METAL2, net, y, x0, x1, rows, width, via1)
     return (net, y, x0, x1)
 
 
@@ -301,14 +306,7 @@ def drop(cell, x, y):
 
 def pickup(cell, net, y, x0, x1, rows):
     """A Metal3 line along x, dropping to every strip of its net that it crosses."""
-    box(cell, METAL3, x0, y - WIRE / 2, x1, y + WIRE / 2)
-    reach = VIA_SIZE / 2 + VIA_ENDCAP
-    for row in rows:
-        for strip_net, x, bottom, top in row.strips:
-            if strip_net == net and x0 + reach <= x <= x1 - reach:
-                if not bottom + reach <= y <= top - reach:
-                    raise ValueError(f"line {net} at y {y} misses the strip at x {x}")
-                drop(cell, x, y)
+    line_over_strips(cell, METAL3, net, y, x0, x1, rows, WIRE, drop)
 
 
 def thick_oxide(cell):
