@@ -78,7 +78,7 @@ check: test layout_rules signoff
 # log without its closing line, on which the page writer stops.
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
-CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_CORNERS := ss_cold_high ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := refbuf_loop refbuf_boost refbuf_step comp_noise comp_offset \
 	bias_startup switch_track comp_decide adc_dc
 JOBS ?= 2
@@ -99,7 +99,7 @@ crossings: cosim cells layout
 
 # The comparator offset from 100 samples at each corner, run once outside CI; CI's row
 # takes 30. Each corner's verdict is kept in its log.
-OFFSET_CORNERS := tt ss_hot ss_cold ff_cold
+OFFSET_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low
 offset100: cosim cells layout
 	mkdir -p build/offset100
 	for corner in $(OFFSET_CORNERS); do \

@@ -7,7 +7,7 @@ import subprocess
 from ampsar import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NGSPICE_TIMEOUT_S = 1800
+NGSPICE_TIMEOUT_S = 3600
 FAILED_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 

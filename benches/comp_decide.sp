@@ -35,8 +35,8 @@ XSWP vinp top_p on onb vdda 0 sample_switch
 XSWN vinn top_n on onb vdda 0 sample_switch
 XDACP top_p bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cap_dac
 XDACN top_n bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cap_dac
-XDRVP dp8 0 0 0 0 0 0 0 0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 dac_driver
-XDRVN dn8 0 0 0 0 0 0 0 0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 dac_driver
+XDRVP dp8 0 0 0 0 0 0 0 0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd vdda 0 dac_driver
+XDRVN dn8 0 0 0 0 0 0 0 0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd vdda 0 dac_driver
 
 * comparator
 XPRE top_p top_n pre_p pre_n onb ipre vdda 0 preamp

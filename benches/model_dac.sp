@@ -51,8 +51,8 @@ vdn1 sdn1 0 0
 xrdn1 sdn1 dn1 0 rppd w=0.5u l=4u
 vdn0 sdn0 0 0
 xrdn0 sdn0 dn0 0 rppd w=0.5u l=4u
-xsidep top_p dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd 0 dac_side
-xsiden top_n dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd 0 dac_side
+xsidep top_p dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd vdda 0 dac_side
+xsiden top_n dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd vdda 0 dac_side
 
 * Switches open, preamp on and latch in reset, as while converting. The bench holds the
 * switches' gates itself: the level shifter has two states, and the transient fallback of

@@ -23,8 +23,8 @@ xcin vin 0 cap_cmim w=20u l=20u
 .include $ROOT/top/ampsar.sp
 xbuf vin vref ibuf iboost vdda 0 ref_buffer
 xdec vref 0 ref_decap
-xsidep topp dp8 0 dp6 0 dp4 0 dp2 0 dp0 vref vdd 0 dac_side
-xsiden topn 0 dn7 0 dn5 0 dn3 0 dn1 0 vref vdd 0 dac_side
+xsidep topp dp8 0 dp6 0 dp4 0 dp2 0 dp0 vref vdd vdda 0 dac_side
+xsiden topn 0 dn7 0 dn5 0 dn3 0 dn1 0 vref vdd vdda 0 dac_side
 
 * sampling switches on the common mode, opened 30 ns before the first strobe
 vsample sample_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)

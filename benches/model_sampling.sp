@@ -44,8 +44,8 @@ xswn inn top_n on onb vdda 0 sample_switch
 * arrays with every bottom plate low, as while tracking and before the MSB step
 vvref vref_src 0 0.9
 xrvref vref_src vref 0 rsil w=10u l=2u
-xsidep top_p 0 0 0 0 0 0 0 0 0 vref vdd 0 dac_side
-xsiden top_n 0 0 0 0 0 0 0 0 0 vref vdd 0 dac_side
+xsidep top_p 0 0 0 0 0 0 0 0 0 vref vdd vdda 0 dac_side
+xsiden top_n 0 0 0 0 0 0 0 0 0 vref vdd vdda 0 dac_side
 
 * The preamp's tail stays off. Once the switches open, each top plate keeps its charge, and the
 * pair's gate charge in any later state follows from the plate's capacitance, which model_dac

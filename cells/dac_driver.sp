@@ -1,5 +1,5 @@
 * DAC bottom-plate drivers for one side, vdd-level bits in, 0 or vref out
-.subckt dac_driver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd vss
+.subckt dac_driver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd vdda vss
 
 * Each bit: a pre-inverter on vdd, then an output inverter on vref.
 * The pre-inverter swings to vdd, above vref, so the output PMOS is held

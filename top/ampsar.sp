@@ -2,9 +2,9 @@
 
 * one side's capacitor array and its bottom-plate drivers
 * The model's DAC run instantiates this subcircuit too, so its weights follow this wiring.
-.subckt dac_side top d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd vss
+.subckt dac_side top d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd vdda vss
 XDAC top b8 b7 b6 b5 b4 b3 b2 b1 b0 vss cap_dac
-XDRV d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd vss dac_driver
+XDRV d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd vdda vss dac_driver
 .ends dac_side
 
 .subckt ampsar vinp vinn vref_in clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd vdda vss
@@ -15,8 +15,8 @@ XSWN vinn top_n on onb vdda vss sample_switch
 XLS sample on onb vdd vdda vss level_shifter
 
 * capacitor arrays and bottom-plate drivers
-XSIDEP top_p dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd vss dac_side
-XSIDEN top_n dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd vss dac_side
+XSIDEP top_p dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd vdda vss dac_side
+XSIDEN top_n dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd vdda vss dac_side
 
 * comparator
 XPRE top_p top_n pre_p pre_n onb ipre vdda vss preamp
