@@ -1,6 +1,13 @@
 # ampsar build and checks
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment inside the checkout,
+# because a Debian system Python is externally managed. Its bin/ goes first on PATH,
+# so the benches' python3 commands under signoff use it too.
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+# KLayout's Python module comes with the kit's tools, not from PyPI
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/ampsar.toml
 
@@ -13,7 +20,8 @@ all: cosim cells layout
 # the kit are part of the machine image
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ rsync patch
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ rsync patch python3-venv
+	test -x $(PYTHON) || /usr/bin/env -u VIRTUAL_ENV python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 	@for tool in ngspice verilator iverilog vvp openroad yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -40,7 +48,7 @@ layout:
 
 # the README's picture of the drawn leaves (KLayout's Python module)
 layout_png: layout
-	$(PYTHON) tools/plot_layout.py --gds build/layout --out doc/img/ref_buffer_layout.png
+	$(KLAYOUT_PYTHON) tools/plot_layout.py --gds build/layout --out doc/img/ref_buffer_layout.png
 
 # LU.b and the wide-metal spacings, measured by our own script on the same GDS
 layout_rules: layout
