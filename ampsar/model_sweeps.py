@@ -81,7 +81,7 @@ def page(run, corner, commit, seed, linearity, by_frequency, by_amplitude):
         "=========================",
         "",
         f"The model ran with the parameters that the model bench drew from its block runs at "
-        f"{corner} (run folder {run}, commit {commit}), at seed {seed}, the worst of the "
+        f"{corner} in a sign-off run on commit {commit}, at seed {seed}, the worst of the "
         "bench's five. Noise and mismatch are on.",
         "",
         "Transfer curve",

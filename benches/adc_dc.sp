@@ -1,5 +1,6 @@
 ampsar converter on eight DC inputs, from ramped supplies
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 .include $ROOT/top/ampsar.sp
 
 .param tclk = {1/24e6}
@@ -25,10 +26,9 @@ XRvdda vdda_src vdda 0 rsil w=10u l=2u
 Vvdd vdd_src 0 PWL(0 0 {tramp} {vdd})
 XRvdd vdd_src vdd 0 rsil w=10u l=2u
 
-* reference input, 0.9 V through 1 kohm of rppd with its decoupling
+* reference through the datasheet's largest source impedance
 Vref ref_src 0 PWL(0 0 {tramp} 0.9)
-XRref ref_src vref_in 0 rppd w=1u l=3.8u
-XCref vref_in 0 cap_cmim w=20u l=20u
+XRref ref_src vref_in ref_source
 
 * inputs through about 200 ohm of rppd, the new value set mid-conversion
 Vinp inp_src 0 PWL(0 {0.45+vd0/2}
@@ -47,8 +47,8 @@ Vinn inn_src 0 PWL(0 {0.45-vd0/2}
 + {tchange+4*tconv} {0.45-vd4/2} {tchange+4*tconv+tedge} {0.45-vd5/2}
 + {tchange+5*tconv} {0.45-vd5/2} {tchange+5*tconv+tedge} {0.45-vd6/2}
 + {tchange+6*tconv} {0.45-vd6/2} {tchange+6*tconv+tedge} {0.45-vd7/2})
-XRinp inp_src vinp 0 rppd w=2u l=1.5u
-XRinn inn_src vinn 0 rppd w=2u l=1.5u
+XRinp inp_src vinp input_source
+XRinn inn_src vinn input_source
 
 * 24 MHz clock with 0.5 ns edges, starting once vdd is up; reset held until the bias has started
 Vclk clk_src 0 PULSE(0 {vdd} {tramp} 0.5n 0.5n {tclk/2-0.5n} {tclk})

@@ -1,5 +1,6 @@
 comp_decide: the decision after the MSB step, with the logic moving the MSB and the lower bits held
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 
 .param tclk = {1/24e6}
 .param vd = 0
@@ -11,19 +12,19 @@ XRvdda vdda_src vdda 0 rsil w=10u l=2u
 Vvdd vdd_src 0 {vdd}
 XRvdd vdd_src vdd 0 rsil w=10u l=2u
 
-* reference input, 0.9 V through 1 kohm of rppd with its decoupling
+* reference through the datasheet's largest source impedance
 Vref ref_src 0 0.9
-XRref ref_src vref_in 0 rppd w=1u l=3.8u
-XCref vref_in 0 cap_cmim w=20u l=20u
+XRref ref_src vref_in ref_source
 
 * inputs through about 200 ohm of rppd
 Vinp inp_src 0 dc {0.45+vd/2}
 Vinn inn_src 0 dc {0.45-vd/2}
-XRinp inp_src vinp 0 rppd w=2u l=1.5u
-XRinn inn_src vinn 0 rppd w=2u l=1.5u
+XRinp inp_src vinp input_source
+XRinn inn_src vinn input_source
 
 * bias, reference buffer and its decoupling
 XBIAS ibuf iboost ipre vdda 0 bias_gen
+XIN vref_in 0 ref_input
 XBUF vref_in vref ibuf iboost vdda 0 ref_buffer
 XDEC vref 0 ref_decap
 

@@ -1,5 +1,6 @@
 model_dac: per-bit weights and top-plate capacitance of both arrays as the top level wires them
 .include $ROOT/top/ampsar.sp
+.include $ROOT/benches/sources.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -62,9 +63,9 @@ xron son on 0 rppd w=0.5u l=4u
 vonb sonb 0 {vdda}
 xronb sonb onb 0 rppd w=0.5u l=4u
 vinp sinp 0 0.45
-xrinp sinp inp 0 rppd w=2u l=1.5u
+xrinp sinp inp input_source
 vinn sinn 0 0.45
-xrinn sinn inn 0 rppd w=2u l=1.5u
+xrinn sinn inn input_source
 xswp inp top_p on onb vdda 0 sample_switch
 xswn inn top_n on onb vdda 0 sample_switch
 xpre top_p top_n pre_p pre_n onb ipre vdda 0 preamp

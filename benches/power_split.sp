@@ -1,5 +1,6 @@
 power_split: each block's supply current over two conversions near mid-scale
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 * the top level's body, flattened by the bench's command so that each block is an instance here
 .include ampsar_flat.sp
 
@@ -17,12 +18,11 @@ XRvss vss 0 0 rsil w=10u l=2u
 
 * reference, inputs, clock and reset as in adc_dc
 Vref ref_src 0 PWL(0 0 {tramp} 0.9)
-XRref ref_src vref_in 0 rppd w=1u l=3.8u
-XCref vref_in 0 cap_cmim w=20u l=20u
+XRref ref_src vref_in ref_source
 Vinp inp_src 0 {0.45+vd/2}
 Vinn inn_src 0 {0.45-vd/2}
-XRinp inp_src vinp 0 rppd w=2u l=1.5u
-XRinn inn_src vinn 0 rppd w=2u l=1.5u
+XRinp inp_src vinp input_source
+XRinn inn_src vinn input_source
 Vclk clk_src 0 PULSE(0 {vdd} {tramp} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 XRclk clk_src clk 0 rppd w=1u l=0.2u
 Vrst rst_src 0 PWL(0 0 {trelease} 0 {trelease+0.5n} {vdd})

@@ -1,5 +1,6 @@
 * refbuf_step: reference settling after the MSB step of the DAC
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -9,10 +10,10 @@ vdda vdda 0 {vdda}
 xbias ibuf iboost ipre vdda 0 bias_gen
 xpre ipre ipre vdda vdda sg13_hv_pmos w=4u l=1u
 
-* 0.9 V reference input through 1 kohm
+* 0.9 V reference through the datasheet's largest source impedance, into the IP's own input network
 vsrc src 0 0.9
-xrsrc src vin 0 rppd w=1u l=3.8u
-xcin vin 0 cap_cmim w=20u l=20u
+xrsrc src vin ref_source
+xin vin 0 ref_input
 
 * buffer and its load
 xbuf vin vref ibuf iboost vdda 0 ref_buffer
@@ -27,7 +28,7 @@ vsample sample_src 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 xrsample sample_src sample 0 rppd w=0.5u l=4u
 xls sample on onb vdd vdda 0 level_shifter
 vcm cm_src 0 0.45
-xrcm cm_src cm 0 rppd w=1u l=3.8u
+xrcm cm_src cm input_source
 xswp cm topp on onb vdda 0 sample_switch
 xswn cm topn on onb vdda 0 sample_switch
 

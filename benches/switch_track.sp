@@ -1,4 +1,5 @@
 switch_track: tracking time constant of the sampling switches at three input levels
+.include $ROOT/benches/sources.sp
 
 * A 1 Tohm shunt on every node lets gmin stepping reach the operating point at
 * ff_cold_wcs, where the level shifter's and bias generator's loops stall the
@@ -35,17 +36,17 @@ vclk clk_src 0 0
 xrclk clk_src clk 0 rppd w=1u l=4u
 xlat pre_p pre_n clk outp outn vdd 0 latch
 
-* Inputs: a level set by the run and a 2 mV step at 30 ns, through about 1.5 ohm
-* of rsil. The source is kept far below the switch so that tau is the switch's.
+* Inputs: a level set by the run and a 2 mV step at 30 ns, through the datasheet's
+* largest source impedance, so that tau is the one the converter has from such a source.
 vlevp levp 0 0.45
 vstepp srcp levp pwl(0 0 30n 0 30.02n 2m)
-xrinp srcp inp 0 rsil w=10u l=2u
+xrinp srcp inp input_source
 vlevn levn 0 0.45
 vstepn srcn levn pwl(0 0 30n 0 30.02n 2m)
-xrinn srcn inn 0 rsil w=10u l=2u
+xrinn srcn inn input_source
 
 * tau is the time to 63.2% of the step on each top plate, whose final value is
-* read 14 ns (ten time constants at ss_hot) after the step. The first run holds
+* read 44 ns (about fourteen time constants at ss_hot) after the step. The first run holds
 * both sides at mid-scale, the second puts them at the ends of the range that
 * a sine at 0.9 of full scale spans (0.045 and 0.855 V).
 .control
@@ -58,7 +59,7 @@ foreach run 1 2
     alter vlevp dc = $&high
     alter vlevn dc = $&low
   end
-  tran 20p 45n
+  tran 20p 75n
   meas tran on_level find v(on) at=29n
   if on_level < @vdda[dc] - 0.1
     echo "error: switch gate at $&on_level V while tracking"
@@ -66,8 +67,8 @@ foreach run 1 2
   end
   meas tran p0 find v(topp) at=29.9n
   meas tran n0 find v(topn) at=29.9n
-  meas tran p1 find v(topp) at=44n
-  meas tran n1 find v(topn) at=44n
+  meas tran p1 find v(topp) at=74n
+  meas tran n1 find v(topn) at=74n
   let p_mark = p0 + 0.632*(p1 - p0)
   let n_mark = n0 + 0.632*(n1 - n0)
   meas tran tp when v(topp)=p_mark rise=1 from=30n

@@ -23,6 +23,7 @@ XPRE top_p top_n pre_p pre_n onb ipre vdda vss preamp
 XLAT pre_p pre_n comp_clk decide_p decide_n vdd vss latch
 
 * reference and bias
+XIN vref_in vss ref_input
 XBUF vref_in vref ibuf iboost vdda vss ref_buffer
 XDEC vref vss ref_decap
 XBIAS ibuf iboost ipre vdda vss bias_gen
