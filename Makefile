@@ -81,14 +81,16 @@ check: test layout_rules signoff
 
 # Crossings of the specification's ranges that CI leaves out. The configuration
 # sits outside signoff/ so that CI never runs it. Each corner is a run of its own,
-# so that signoff prints its verdict of every row there. A missed row makes
-# signoff sim exit 1, which is a result here, and a run that breaks off leaves a
-# log without its closing line, on which the page writer stops.
+# so that signoff prints its verdict of every row there, and the corners run side
+# by side with JOBS benches each. A missed row makes signoff sim exit 1, which is a
+# result here, and a run that breaks off leaves a log without its closing line, on
+# which the page writer stops. Every bench that prints a specification row at the
+# corners is here, the model among them; the logic's benches have no corners.
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSING_CORNERS := ss_cold_high ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := refbuf_loop refbuf_boost refbuf_step comp_noise comp_offset \
-	bias_startup switch_track comp_decide adc_dc
+	bias_startup switch_track comp_decide adc_dc model
 JOBS ?= 2
 
 crossings: cosim cells layout
@@ -98,7 +100,9 @@ crossings: cosim cells layout
 		echo unknown > $(CROSSINGS_OUT)/commit
 	for corner in $(CROSSING_CORNERS); do \
 		signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
-			--out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+			--out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1 & \
+		done; wait
+	for corner in $(CROSSING_CORNERS); do \
 		echo "$$corner: $$(tail -n 1 $(CROSSINGS_OUT)/$$corner.log)"; done
 	$(PYTHON) -m ampsar.crossings --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) \
 		--corners "$(CROSSING_CORNERS)" --benches "$(CROSSING_BENCHES)" \
