@@ -397,3 +397,20 @@ log of that run has such warnings and ngspice's notes run together within one li
 the figure's line was not found whole. The same deck, rerun with the two streams in
 separate files, printed all 18 weights. The runner now keeps the streams apart and runs
 ngspice line-buffered, as sign-off runs it.
+
+The buffer's settling rested on the bench's input network
+----------------------------------------------------------
+Every bench fed vref_in through 1 kohm of rppd with 0.6 pF on the buffer's input, and
+the top level had neither. The 960 um pair couples the MSB step's droop back into its
+own input, so that network moved vin during the step, and its rebound happened to
+pull vref toward its final value 18 ns after the step. With the IP's own 10 pF on
+vref_in and a 10 kohm source, which hold vin within 0.2 mV, refbuf_step at ss_hot read
+0.92 mV against the row's 0.88 mV (signoff sim on a copy of 6ffce4c with the 5 pF
+decap), and 0.97 mV with a 5 pF input capacitor behind a 20 kohm resistor. A larger
+input capacitor only removed the last of the rebound (0.94 mV with 20 pF), so the
+error was the buffer's own. The decap is the loop's dominant pole, and a smaller one
+settles faster once the pair is back in its linear range: 4 pF gave 0.45 mV at ss_hot
+and 0.41 mV at ss_cold with the phase margin at 69.8 degrees at ff_cold (3.5 pF gave
+0.29 mV and 66.8 degrees). A 10% larger bias current gave 0.58 mV and 20% gave
+0.36 mV, for about 0.3 and 0.6 mW more (the buffer's 2.98 mW at tt scaled). The decap is now 4 pF, and every bench drives vref_in
+through the datasheet's largest source impedance into the IP's own network.
