@@ -1,116 +1,207 @@
-bias_startup: bias_gen and its consumers from a supply ramp and from the zero state at full supplies
+bias_startup: bias_gen with its consumers and the latch, powered up in five ways
 .include $ROOT/cells/ref_buffer.sp
 
-* supplies ramped together, 1 us from 0.1 us
-vramp sr 0 pwl(0 0 0.1u 0 1.1u {vdda})
-xrr sr va 0 rsil w=2u l=3u
-vrampd srd 0 pwl(0 0 0.1u 0 1.1u {vdd})
-xrrd srd vdda_core 0 rsil w=2u l=3u
-xramp ibuf_a iboost_a ipre_a va 0 bias_gen
+* case settings, changed by alterparam before each run
+.param tvdda = 0.1u
+.param tvdd = 0.1u
+.param tramp = 1u
+.param clamped = 0
+.param nudge = 0
 
-* full supplies within 10 ns, long before the clamps let go at 1 us
-vfull sf 0 pwl(0 0 10n {vdda})
-xrf sf vb 0 rsil w=2u l=3u
-vfulld sfd 0 pwl(0 0 10n {vdd})
-xrfd sfd vddb_core 0 rsil w=2u l=3u
-xzero ibuf_b iboost_b ipre_b vb 0 bias_gen
+* supplies through rsil
+vvdda sa 0 pwl(0 0 {tvdda} 0 {tvdda+tramp} {vdda})
+xra sa vdda 0 rsil w=2u l=3u
+vvdd sd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd})
+xrd sd vdd 0 rsil w=2u l=3u
 
-* Consumers: the reference buffer and the preamp, as in the converter while
-* reset holds it tracking (sample high, preamp tail steered off the pair).
-* The 0 V sources between bias_gen and its consumers are the ammeters.
-.subckt bias_consumers ibuf iboost ipre vdda vdd
+* bias generator, with 0 V sources as ammeters on its outputs
+xbias ibuf iboost ipre vdda 0 bias_gen
+vm1 ibuf_l ibuf 0
+vm2 ipre_l ipre 0
+vm3 iboost_l iboost 0
+
+* reference buffer from 0.9 V through rppd
 vref_src rs 0 0.9
 xrv rs vin 0 rppd w=1u l=3.8u
-xbuf vin vref ibuf iboost vdda 0 ref_buffer
+xbuf vin vref ibuf_l iboost_l vdda 0 ref_buffer
 xdec vref 0 ref_decap
-vcm cs 0 0.45
-xrp cs inp 0 rppd w=2u l=1.5u
-xrn cs inn 0 rppd w=2u l=1.5u
-xls vdd on onb vdd vdda 0 level_shifter
-xpre inp inn outp outn onb ipre vdda 0 preamp
-.ends bias_consumers
-vma1 ibuf_la ibuf_a 0
-vma2 ipre_la ipre_a 0
-vma3 iboost_la iboost_a 0
-xca ibuf_la iboost_la ipre_la va vdda_core bias_consumers
-vmb1 ibuf_lb ibuf_b 0
-vmb2 ipre_lb ipre_b 0
-vmb3 iboost_lb iboost_b 0
-xcb ibuf_lb iboost_lb ipre_lb vb vddb_core bias_consumers
 
-* zero-current state: clamps hold both cores off until 1 us, then release
-vhold hs 0 pwl(0 {vdda} 1u {vdda} 1.01u 0)
-vholdb hbs 0 pwl(0 0 1u 0 1.01u {vdda})
+* preamp inputs at full scale
+* With vdd still down the level shifter may come up with the tail in the pair, and then
+* a full-scale input puts the whole tail into one output, the highest that output goes.
+vinp_src ps 0 0.9
+vinn_src ns 0 0
+xrp ps inp 0 rppd w=2u l=1.5u
+xrn ns inn 0 rppd w=2u l=1.5u
+
+* comparator and its enable, tracking once vdd is up
+xls vdd on onb vdd vdda 0 level_shifter
+xpre inp inn pre_p pre_n onb ipre_l vdda 0 preamp
+xlat pre_p pre_n comp_clk decide_p decide_n vdd 0 latch
+
+* With vdd down the shifter's input stage is off and its latch comes up either way as
+* vdda rises. The vdda-first cases take 5 uA from its hi node (preamp enabled) or put
+* 5 uA into it (tracking) during the first half of the ramp, so each state is run.
+inudge xls.hi 0 pwl(0 0 {tvdda} {nudge} {tvdda+tramp/2} {nudge} {tvdda+tramp/2+10n} 0)
+
+* latch clock driver as in the top level, held low as in reset
+xpc1 comp_clk_b 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnc1 comp_clk_b 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xpc2 comp_clk comp_clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnc2 comp_clk comp_clk_b 0 0 sg13_lv_nmos w=2u l=0.13u
+
+* the top level's wire estimates on these nets
+xw_vref vref 0 cparasitic c=60f
+xw_on on 0 cparasitic c=30f
+xw_onb onb 0 cparasitic c=40f
+xw_comp_clk comp_clk 0 cparasitic c=15f
+xw_decide_p decide_p 0 cparasitic c=5f
+xw_decide_n decide_n 0 cparasitic c=5f
+xw_pre_p pre_p 0 cparasitic c=3f
+xw_pre_n pre_n 0 cparasitic c=3f
+xw_ibuf ibuf_l 0 cparasitic c=20f
+xw_iboost iboost_l 0 cparasitic c=20f
+
+* zero-current state
+* With clamped = 1 the clamps hold both cores off until 1 us and then let go. With clamped = 0
+* their gates sit beyond their sources from the start, so they stay off.
+vhold hs 0 pwl(0 {clamped*vdda} 1u {clamped*vdda} 1.01u 0)
+vholdb hbs 0 pwl(0 {(1-clamped)*vdda} 1u {(1-clamped)*vdda} 1.01u {vdda})
 xrh hs hold 0 rppd w=0.5u l=10u
 xrhb hbs holdb 0 rppd w=0.5u l=10u
-xcl1 xzero.ng hold 0 0 sg13_hv_nmos w=1u l=0.6u
-xcl2 xzero.vx hold 0 0 sg13_hv_nmos w=1u l=0.6u
-xcl3 xzero.pg holdb vb vb sg13_hv_pmos w=1u l=0.5u
-xcl4 xzero.qg holdb vb vb sg13_hv_pmos w=1u l=0.5u
+xcl1 xbias.ng hold 0 0 sg13_hv_nmos w=1u l=0.6u
+xcl2 xbias.vx hold 0 0 sg13_hv_nmos w=1u l=0.6u
+xcl3 xbias.pg holdb vdda vdda sg13_hv_pmos w=1u l=0.5u
+xcl4 xbias.qg holdb vdda vdda sg13_hv_pmos w=1u l=0.5u
 
 .control
-save i(vma1) i(vma2) i(vma3) i(vmb1) i(vmb2) i(vmb3)
-+ @n.xramp.xs4.nsg13_hv_nmos[ids] @n.xramp.xs5.nsg13_hv_nmos[ids] @n.xramp.xs1.nsg13_hv_pmos[ids]
-+ @n.xzero.xs4.nsg13_hv_nmos[ids] @n.xzero.xs5.nsg13_hv_nmos[ids]
-* Both cases start from supplies at 0 V, so the operating point is the
-* zero state; the second case has full supplies within 10 ns while the clamps
-* hold its cores off.
-tran 5n 20u
+define max2(x, y) (x + y + abs(x - y))/2
+define min2(x, y) (x + y - abs(x - y))/2
+define spread3(x, y, z) max2(max2(x, y), z) - min2(min2(x, y), z)
+define spread4(w, x, y, z) max2(max2(w, x), max2(y, z)) - min2(min2(w, x), min2(y, z))
+
+* cases
+* 0: both supplies ramped together in 1 us.
+* 1: the zero state, both supplies full within 10 ns while the clamps hold the cores off
+*    until 1 us.
+* 2 and 3: vdda ramped 4 us ahead of vdd, the level shifter coming up tracking (2) and
+*    with the preamp enabled (3).
+* 4: vdd ramped 4 us ahead of vdda.
+* In 2 to 4 the generator settles within 2 us of its supply and the preamp tail follows
+* within 1.5 us, so the later supply meets a settled domain. Settling counts from the
+* later supply's full value.
+compose case_tvdda values 0.1u 0.1u 0.1u 0.1u 4.1u
+compose case_tvdd values 0.1u 0.1u 4.1u 4.1u 0.1u
+compose case_tramp values 1u 10n 1u 1u 1u
+compose case_clamped values 0 1 0 0 0
+compose case_nudge values 0 0 (-5u) 5u 0
+compose case_enabled values 0 0 0 1 0
+compose case_start values 1.1u 1.01u 5.1u 5.1u 5.1u
+let k = 0
+while k < 5
+  let tva = case_tvdda[k]
+  let tvd = case_tvdd[k]
+  let tr = case_tramp[k]
+  let cl = case_clamped[k]
+  let nd = case_nudge[k]
+  let want = case_enabled[k]
+  let start = case_start[k]
+  alterparam tvdda = $&tva
+  alterparam tvdd = $&tvd
+  alterparam tramp = $&tr
+  alterparam clamped = $&cl
+  alterparam nudge = $&nd
+  reset
+
+* The device probes must be saved again after each reset, or they read the last point only.
+  save i(vm1) i(vm2) i(vm3)
++ @n.xbias.xs4.nsg13_hv_nmos[ids] @n.xbias.xs5.nsg13_hv_nmos[ids] @n.xbias.xs1.nsg13_hv_pmos[ids]
++ v(vdd) v(vref) v(pre_p) v(pre_n) v(comp_clk) v(comp_clk_b) v(decide_p) v(decide_n)
++ v(xlat.tail) v(xlat.xp) v(xlat.xn) v(xlat.dp) v(xlat.dn) v(xls.inb) v(onb)
+  tran 5n 20u 0 50n
 
 * final values from the last 2 us
-meas tran fa1 avg i(vma1) from=18u to=20u
-meas tran fa2 avg i(vma2) from=18u to=20u
-meas tran fa3 avg i(vma3) from=18u to=20u
-meas tran fb1 avg i(vmb1) from=18u to=20u
-meas tran fb2 avg i(vmb2) from=18u to=20u
-meas tran fb3 avg i(vmb3) from=18u to=20u
-let ea1 = abs(i(vma1)/fa1 - 1)
-let ea2 = abs(i(vma2)/fa2 - 1)
-let ea3 = abs(i(vma3)/fa3 - 1)
-let eb1 = abs(i(vmb1)/fb1 - 1)
-let eb2 = abs(i(vmb2)/fb2 - 1)
-let eb3 = abs(i(vmb3)/fb3 - 1)
-let ea12 = (ea1 + ea2 + abs(ea1 - ea2))/2
-let ea = (ea12 + ea3 + abs(ea12 - ea3))/2
-let eb12 = (eb1 + eb2 + abs(eb1 - eb2))/2
-let eb = (eb12 + eb3 + abs(eb12 - eb3))/2
+  meas tran f1 avg i(vm1) from=18u to=20u
+  meas tran f2 avg i(vm2) from=18u to=20u
+  meas tran f3 avg i(vm3) from=18u to=20u
+  let e1 = abs(i(vm1)/f1 - 1)
+  let e2 = abs(i(vm2)/f2 - 1)
+  let e3 = abs(i(vm3)/f3 - 1)
+  let err = max2(max2(e1, e2), e3)
 
-* last exit from the 2% band
-meas tran ta when ea=0.02 cross=last
-meas tran tb when eb=0.02 cross=last
-let settle_ramp = (ta - 1.1u)*1e6
-let settle_zero = (tb - 1.01u)*1e6
+* last exit from the 2% band, counted from the later supply's full value
+* In the zero state it counts from the clamps' release. A current already inside the band
+* at that moment counts as settled then.
+  meas tran tout when err=0.02 cross=last
+  let settle = max2((tout - start)*1e6, 0)
 
 * A core that never started settles quickly to nothing, so the final currents must be real
-let smallest = min(min(fa2, fb2), min(fa3, fb3))
-if smallest > 1u
-  echo "settle_us = $&settle_ramp"
-  echo "settle_us = $&settle_zero"
-else
-  echo "error: a bias output ends below 1 uA, the generator did not start"
-end
+  let smallest = min2(f2, f3)
+  if smallest > 1u
+    echo "settle_us = $&settle"
+  else
+    echo "error: case $&k, a bias output ends below 1 uA, the generator did not start"
+  end
 
 * injector current once started, against one core branch (half of ipre)
 * A probe on a device that is missing reads zero, so each injector must be seen conducting first.
-meas tran pa4 max @n.xramp.xs4.nsg13_hv_nmos[ids] from=0 to=20u
-meas tran pa5 max @n.xramp.xs5.nsg13_hv_nmos[ids] from=0 to=20u
-meas tran pb4 max @n.xzero.xs4.nsg13_hv_nmos[ids] from=0 to=20u
-meas tran pb5 max @n.xzero.xs5.nsg13_hv_nmos[ids] from=0 to=20u
-meas tran ja4 avg @n.xramp.xs4.nsg13_hv_nmos[ids] from=18u to=20u
-meas tran ja5 avg @n.xramp.xs5.nsg13_hv_nmos[ids] from=18u to=20u
-meas tran jb4 avg @n.xzero.xs4.nsg13_hv_nmos[ids] from=18u to=20u
-meas tran jb5 avg @n.xzero.xs5.nsg13_hv_nmos[ids] from=18u to=20u
-meas tran jsense avg @n.xramp.xs1.nsg13_hv_pmos[ids] from=18u to=20u
-let seen = min(min(pa4, pa5), min(pb4, pb5))
-if seen > 1e-7
-  let leak_ramp = 100*(abs(ja4) + abs(ja5))/(fa2/2)
-  let leak_zero = 100*(abs(jb4) + abs(jb5))/(fb2/2)
-  echo "startup_leak_pct = $&leak_ramp"
-  echo "startup_leak_pct = $&leak_zero"
-  let sense = abs(jsense)*1e6
-  echo "startup_sense_ua = $&sense"
-else
-  echo "error: no injector current seen during start-up"
+  meas tran p4 max @n.xbias.xs4.nsg13_hv_nmos[ids] from=0 to=20u
+  meas tran p5 max @n.xbias.xs5.nsg13_hv_nmos[ids] from=0 to=20u
+  meas tran j4 avg @n.xbias.xs4.nsg13_hv_nmos[ids] from=18u to=20u
+  meas tran j5 avg @n.xbias.xs5.nsg13_hv_nmos[ids] from=18u to=20u
+  meas tran jsense avg @n.xbias.xs1.nsg13_hv_pmos[ids] from=18u to=20u
+  let seen = min2(p4, p5)
+  if seen > 1e-7
+    let leak = 100*(abs(j4) + abs(j5))/(f2/2)
+    echo "startup_leak_pct = $&leak"
+    let sense = abs(jsense)*1e6
+    echo "startup_sense_ua = $&sense"
+  else
+    echo "error: case $&k, no injector current seen during start-up"
+  end
+
+* largest voltage across any lv terminal pair, by group
+* Each device's figure is its highest terminal less its lowest at every instant. The DAC
+* drivers are not in this bench, and their lv pull-downs see at most vref against ground.
+  let gnd = 0*v(vdd)
+  let in1 = spread4(v(xlat.xp), v(pre_p), v(xlat.tail), gnd)
+  let in2 = spread4(v(xlat.xn), v(pre_n), v(xlat.tail), gnd)
+  let clamp = abs(v(pre_p) - v(pre_n))
+  let pre = max2(max2(in1, in2), clamp)
+  let ltail = spread3(v(xlat.tail), v(comp_clk), gnd)
+  let ln1 = spread4(v(xlat.dp), v(xlat.dn), v(xlat.xp), gnd)
+  let ln2 = spread4(v(xlat.dp), v(xlat.dn), v(xlat.xn), gnd)
+  let lp = spread3(v(xlat.dp), v(xlat.dn), v(vdd))
+  let lr1 = spread4(v(xlat.dp), v(xlat.dn), v(comp_clk), v(vdd))
+  let lr2 = spread4(v(xlat.xp), v(xlat.xn), v(comp_clk), v(vdd))
+  let lv1 = spread4(v(decide_p), v(xlat.dp), v(vdd), gnd)
+  let lv2 = spread4(v(decide_n), v(xlat.dn), v(vdd), gnd)
+  let lcore = max2(max2(ltail, ln1), max2(ln2, lp))
+  let lrest = max2(max2(lr1, lr2), max2(lv1, lv2))
+  let latch = max2(lcore, lrest)
+  let shifter = spread3(v(xls.inb), v(vdd), gnd)
+  let driver = spread4(v(comp_clk), v(comp_clk_b), v(vdd), gnd)
+  meas tran pk_pre max pre from=0 to=20u
+  meas tran pk_latch max latch from=0 to=20u
+  meas tran pk_shifter max shifter from=0 to=20u
+  meas tran pk_driver max driver from=0 to=20u
+  meas tran pk_vref max v(vref) from=0 to=20u
+  let outs = max2(v(pre_p), v(pre_n))
+  meas tran pk_outs max outs from=0 to=20u
+
+* preamp enable before vdd is up, as the case intends
+  meas tran enable find v(onb) at=4u
+  let state = enable gt 1
+  let wrong = abs(state - want)
+  if wrong > 0.5
+    echo "error: case $&k, the level shifter came up in the other state"
+  end
+  let peak = max2(max2(pk_pre, pk_latch), max2(pk_shifter, pk_driver))
+  let peak = max2(peak, pk_vref)
+  echo "case $&k preamp enable at 4 us $&enable V, lv peaks in V, preamp outputs $&pk_outs to ground, latch inputs and clamp $&pk_pre, latch $&pk_latch, level shifter $&pk_shifter, clock driver $&pk_driver, vref $&pk_vref"
+  echo "lv_peak_v = $&peak"
+
+  let k = k + 1
 end
 .endc
 .end
