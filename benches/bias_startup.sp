@@ -97,6 +97,12 @@ compose case_clamped values 0 1 0 0 0
 compose case_nudge values 0 0 (-5u) 5u 0
 compose case_enabled values 0 0 0 1 0
 compose case_start values 1.1u 1.01u 5.1u 5.1u 5.1u
+
+* largest time step
+* 50 ns moves settle_us by under 0.01 us and the peaks by under 1 mV against 5 ns at tt.
+* Case 3 takes 10 ns, because with 20 to 50 ns the shifter's flip as vdd arrives stopped
+* ngspice with a time step too small at tt, ss_hot and ff_cold.
+compose case_tmax values 50n 50n 50n 10n 50n
 let k = 0
 while k < 5
   let tva = case_tvdda[k]
@@ -106,6 +112,7 @@ while k < 5
   let nd = case_nudge[k]
   let want = case_enabled[k]
   let start = case_start[k]
+  let tmax = case_tmax[k]
   alterparam tvdda = $&tva
   alterparam tvdd = $&tvd
   alterparam tramp = $&tr
@@ -118,7 +125,7 @@ while k < 5
 + @n.xbias.xs4.nsg13_hv_nmos[ids] @n.xbias.xs5.nsg13_hv_nmos[ids] @n.xbias.xs1.nsg13_hv_pmos[ids]
 + v(vdd) v(vref) v(pre_p) v(pre_n) v(comp_clk) v(comp_clk_b) v(decide_p) v(decide_n)
 + v(xlat.tail) v(xlat.xp) v(xlat.xn) v(xlat.dp) v(xlat.dn) v(xls.inb) v(onb)
-  tran 5n 20u 0 50n
+  tran 5n 20u 0 $&tmax
 
 * final values from the last 2 us
   meas tran f1 avg i(vm1) from=18u to=20u
