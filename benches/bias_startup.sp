@@ -4,14 +4,15 @@ bias_startup: bias_gen with its consumers and the latch, powered up in five ways
 * case settings, changed by alterparam before each run
 .param tvdda = 0.1u
 .param tvdd = 0.1u
-.param tramp = 1u
+.param rampa = 1u
+.param rampd = 1u
 .param clamped = 0
 .param nudge = 0
 
 * supplies through rsil
-vvdda sa 0 pwl(0 0 {tvdda} 0 {tvdda+tramp} {vdda})
+vvdda sa 0 pwl(0 0 {tvdda} 0 {tvdda+rampa} {vdda})
 xra sa vdda 0 rsil w=2u l=3u
-vvdd sd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd})
+vvdd sd 0 pwl(0 0 {tvdd} 0 {tvdd+rampd} {vdd})
 xrd sd vdd 0 rsil w=2u l=3u
 
 * bias generator, with 0 V sources as ammeters on its outputs
@@ -42,7 +43,7 @@ xlat pre_p pre_n comp_clk decide_p decide_n vdd 0 latch
 * With vdd down the shifter's input stage is off and its latch comes up either way as
 * vdda rises. The vdda-first cases take 5 uA from its hi node (preamp enabled) or put
 * 5 uA into it (tracking) during the first half of the ramp, so each state is run.
-inudge xls.hi 0 pwl(0 0 {tvdda} {nudge} {tvdda+tramp/2} {nudge} {tvdda+tramp/2+10n} 0)
+inudge xls.hi 0 pwl(0 0 {tvdda} {nudge} {tvdda+rampa/2} {nudge} {tvdda+rampa/2+10n} 0)
 
 * latch clock driver as in the top level, held low as in reset
 xpc1 comp_clk_b 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -84,19 +85,22 @@ define spread4(w, x, y, z) max2(max2(w, x), max2(y, z)) - min2(min2(w, x), min2(
 * 0: both supplies ramped together in 1 us.
 * 1: the zero state, both supplies full within 10 ns while the clamps hold the cores off
 *    until 1 us.
-* 2 and 3: vdda ramped 4 us ahead of vdd, the level shifter coming up tracking (2) and
-*    with the preamp enabled (3).
-* 4: vdd ramped 4 us ahead of vdda.
+* 2 and 3: vdda ramped in 1 us, vdd 4 us later in 10 ns, the level shifter coming up
+*    tracking (2) and with the preamp enabled (3).
+* 4: vdd ramped in 1 us, vdda 4 us later in 10 ns.
 * In 2 to 4 the generator settles within 2 us of its supply and the preamp tail follows
-* within 1.5 us, so the later supply meets a settled domain. Settling counts from the
+* within 1.5 us, so the later supply meets a settled domain. The later edge is the fast
+* one because it kicks hardest into that domain: at ss_cold a preamp output peaked at
+* 1.18 V with vdd in 10 ns against 1.14 V with vdd in 1 us. Settling counts from the
 * later supply's full value.
 compose case_tvdda values 0.1u 0.1u 0.1u 0.1u 4.1u
 compose case_tvdd values 0.1u 0.1u 4.1u 4.1u 0.1u
-compose case_tramp values 1u 10n 1u 1u 1u
+compose case_rampa values 1u 10n 1u 1u 10n
+compose case_rampd values 1u 10n 10n 10n 1u
 compose case_clamped values 0 1 0 0 0
 compose case_nudge values 0 0 (-5u) 5u 0
 compose case_enabled values 0 0 0 1 0
-compose case_start values 1.1u 1.01u 5.1u 5.1u 5.1u
+compose case_start values 1.1u 1.01u 4.11u 4.11u 4.11u
 
 * largest time step
 * 50 ns moves settle_us by under 0.01 us and the peaks by under 1 mV against 5 ns at tt.
@@ -107,7 +111,8 @@ let k = 0
 while k < 5
   let tva = case_tvdda[k]
   let tvd = case_tvdd[k]
-  let tr = case_tramp[k]
+  let ra = case_rampa[k]
+  let rd = case_rampd[k]
   let cl = case_clamped[k]
   let nd = case_nudge[k]
   let want = case_enabled[k]
@@ -115,7 +120,8 @@ while k < 5
   let tmax = case_tmax[k]
   alterparam tvdda = $&tva
   alterparam tvdd = $&tvd
-  alterparam tramp = $&tr
+  alterparam rampa = $&ra
+  alterparam rampd = $&rd
   alterparam clamped = $&cl
   alterparam nudge = $&nd
   reset
