@@ -185,15 +185,17 @@ while k < 5
   let ln1 = spread4(v(xlat.dp), v(xlat.dn), v(xlat.xp), gnd)
   let ln2 = spread4(v(xlat.dp), v(xlat.dn), v(xlat.xn), gnd)
   let lp = spread3(v(xlat.dp), v(xlat.dn), v(vdd))
-  let lr1 = spread4(v(xlat.dp), v(xlat.dn), v(comp_clk), v(vdd))
-  let lr2 = spread4(v(xlat.xp), v(xlat.xn), v(comp_clk), v(vdd))
-  let lv1 = spread4(v(decide_p), v(xlat.dp), v(vdd), gnd)
-  let lv2 = spread4(v(decide_n), v(xlat.dn), v(vdd), gnd)
+  let lr1 = max2(spread3(v(xlat.dp), v(comp_clk), v(vdd)), spread3(v(xlat.dn), v(comp_clk), v(vdd)))
+  let lr2 = max2(spread3(v(xlat.xp), v(comp_clk), v(vdd)), spread3(v(xlat.xn), v(comp_clk), v(vdd)))
+  let lv1 = max2(spread3(v(decide_p), v(xlat.dp), v(vdd)), spread3(v(decide_p), v(xlat.dp), gnd))
+  let lv2 = max2(spread3(v(decide_n), v(xlat.dn), v(vdd)), spread3(v(decide_n), v(xlat.dn), gnd))
   let lcore = max2(max2(ltail, ln1), max2(ln2, lp))
   let lrest = max2(max2(lr1, lr2), max2(lv1, lv2))
   let latch = max2(lcore, lrest)
   let shifter = spread3(v(xls.inb), v(vdd), gnd)
-  let driver = spread4(v(comp_clk), v(comp_clk_b), v(vdd), gnd)
+  let dfirst = spread3(v(comp_clk_b), v(vdd), gnd)
+  let dsecond = max2(spread3(v(comp_clk), v(comp_clk_b), v(vdd)), spread3(v(comp_clk), v(comp_clk_b), gnd))
+  let driver = max2(dfirst, dsecond)
   meas tran pk_pre max pre from=0 to=20u
   meas tran pk_latch max latch from=0 to=20u
   meas tran pk_shifter max shifter from=0 to=20u
