@@ -1,5 +1,6 @@
 bias_startup: bias_gen with its consumers and the latch, powered up in five ways
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 
 * case settings, changed by alterparam before each run
 .param tvdda = 0.1u
@@ -21,9 +22,11 @@ vm1 ibuf_l ibuf 0
 vm2 ipre_l ipre 0
 vm3 iboost_l iboost 0
 
-* reference buffer from 0.9 V through rppd
+* reference buffer from 0.9 V through the datasheet's largest source impedance
+* The reference is taken to be up before either supply, so vin sits at 0.9 V throughout.
 vref_src rs 0 0.9
-xrv rs vin 0 rppd w=1u l=3.8u
+xrv rs vin ref_source
+xin vin 0 ref_input
 xbuf vin vref ibuf_l iboost_l vdda 0 ref_buffer
 xdec vref 0 ref_decap
 
@@ -32,8 +35,8 @@ xdec vref 0 ref_decap
 * a full-scale input puts the whole tail into one output, the highest that output goes.
 vinp_src ps 0 0.9
 vinn_src ns 0 0
-xrp ps inp 0 rppd w=2u l=1.5u
-xrn ns inn 0 rppd w=2u l=1.5u
+xrp ps inp input_source
+xrn ns inn input_source
 
 * comparator and its enable, tracking once vdd is up
 xls vdd on onb vdd vdda 0 level_shifter
