@@ -414,3 +414,16 @@ and 0.41 mV at ss_cold with the phase margin at 69.8 degrees at ff_cold (3.5 pF 
 0.29 mV and 66.8 degrees). A 10% larger bias current gave 0.58 mV and 20% gave
 0.36 mV, for about 0.3 and 0.6 mW more (the buffer's 2.98 mW at tt scaled). The decap is now 4 pF, and every bench drives vref_in
 through the datasheet's largest source impedance into the IP's own network.
+
+The vdda-first start-up with the preamp enabled
+-----------------------------------------------
+bias_startup's case with vdda up first and the level shifter come up with the preamp
+enabled stopped at tt, ss_hot and ff_cold with "timestep too small" (trouble with
+node vdda, about 4.65 us) once vdd arrived and the shifter flipped. At 20 to 50 ns of
+largest step it failed or passed on tiny changes to the deck, and a 1 Tohm shunt or
+another supply resistor only hid it. That case alone now runs with at most 10 ns a
+step, which passes at all five corners (signoff sim on 3aae1fe). A change to the
+level shifter or the preamp should be run through this case again. The first
+version of the five cases also took 108 s at tt with a 5 ns largest step, nearly all
+of it in the quiet 17 us after start-up; 50 ns moved settle_us by under 0.01 us and
+the peaks by under 1 mV at tt.
