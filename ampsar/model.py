@@ -24,6 +24,7 @@ BLOCK_DECKS = {
     "offset": "benches/comp_offset.sp",
     "noise": "benches/comp_noise.sp",
     "decision": "benches/comp_decide.sp",
+    "pair": "benches/model_pair_charge.sp",
 }
 
 BITS = 9
@@ -31,6 +32,9 @@ STROBES = 10
 MID_LEVEL = 0.45
 CAP_LEVELS = (0.05, 0.45, 0.85)        # model_dac's top-plate levels
 SAMPLING_LEVELS = 5                    # model_sampling's input levels
+PAIR_LEVELS = tuple(0.05 * k for k in range(19))   # model_pair_charge's plate levels
+PAIR_LEVEL_TOLERANCE = 5e-3
+NOISE_SUM_TOLERANCE = 2e-3             # comp_noise's total against its two parts, relative
 
 # Fixed mismatch and noise seeds of the SNDR record; the worst is reported.
 MISMATCH_SEEDS = (11, 23, 37, 41, 59)
@@ -40,12 +44,15 @@ AMPLITUDE_V = 0.9 * FULL_SCALE_V
 # Each term of the error budget alone on the ideal converter, by the parameters it takes.
 TERMS = {
     "ktc": ("temperature_k", "c_total_p", "c_total_n", "ktc_on"),
-    "comparator_noise": ("comparator_noise_low_v", "comparator_noise_high_v"),
+    "comparator_noise": ("preamp_noise_low_v", "preamp_noise_high_v",
+                         "latch_noise_low_v", "latch_noise_high_v"),
+    "latch_noise": ("latch_noise_low_v", "latch_noise_high_v"),
     "comparator_decision": ("offset_low_v", "offset_high_v", "strobe_error_v"),
     "reference": ("vref_strobe",),
     "mismatch": ("unit_sigma",),
     "dac_weights": ("weight_p", "weight_n", "c_slope_p", "c_slope_n"),
     "sampling_charge": ("charge_p", "charge_n"),
+    "pair_charge": ("pair_charge_p", "pair_charge_n"),
     "tracking": ("tau_low_ns", "tau_mid_ns", "tau_high_ns"),
 }
 
@@ -82,6 +89,35 @@ def sampling_charge(levels, errors):
     return list(np.polyfit(offsets, np.asarray(errors), SAMPLING_LEVELS - 1)[::-1])
 
 
+def pair_charge(levels, charges_fc, c_total):
+    """The tracking state's gate charge over the plate's capacitance, less its value at
+    0.45 V, on model_pair_charge's levels (V)."""
+    levels = np.asarray(levels, dtype=float)
+    charges = np.asarray(charges_fc, dtype=float) * 1e-15
+    if levels.shape != (len(PAIR_LEVELS),) or charges.shape != levels.shape:
+        raise ModelError(f"pair charge: {levels.size} levels and {charges.size} charges, "
+                         f"expected {len(PAIR_LEVELS)} of each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges))):
+        raise ModelError("pair charge: a level or charge is not finite")
+    if np.max(np.abs(levels - PAIR_LEVELS)) > PAIR_LEVEL_TOLERANCE:
+        raise ModelError("pair charge: the plates were not at the deck's levels")
+    if not c_total > 0:
+        raise ModelError(f"pair charge: plate capacitance {c_total} F")
+    mid = np.interp(MID_LEVEL, levels, charges)
+    return list((charges - mid) / c_total)
+
+
+def comparator_noise(preamp_uv, latch_uv, total_uv):
+    """The preamp's and the latch's input-referred noise (V), after checking that they make
+    up comp_noise's total."""
+    parts = np.asarray([preamp_uv, latch_uv], dtype=float)
+    if not (np.all(np.isfinite(parts)) and np.all(parts >= 0) and math.isfinite(total_uv)):
+        raise ModelError(f"noise: {preamp_uv} and {latch_uv} uV")
+    if abs(math.hypot(*parts) - total_uv) > NOISE_SUM_TOLERANCE * total_uv:
+        raise ModelError(f"noise: {preamp_uv} and {latch_uv} uV do not make up {total_uv} uV")
+    return preamp_uv * 1e-6, latch_uv * 1e-6
+
+
 def block_parameters(folder, header, netlist, temperature_c, log=print):
     """Runs every block deck at this corner and turns its figures into model parameters."""
     logs = {}
@@ -97,7 +133,10 @@ def parameters_from_logs(logs, temperature_c):
 
     caps_p = printed("dac", "c_p", len(CAP_LEVELS))
     caps_n = printed("dac", "c_n", len(CAP_LEVELS))
-    noise = printed("noise", "noise_uv", 2)
+    noise = [comparator_noise(preamp, latch, total) for preamp, latch, total in zip(
+        printed("noise", "noise_uv", 2), printed("noise", "latch_noise_uv", 2),
+        printed("noise", "comparator_noise_uv", 2))]
+    (preamp_low, latch_low), (preamp_high, latch_high) = noise
     return {
         "vref_strobe": printed("reference", "vref_strobe", STROBES),
         "weight_p": [printed("dac", f"weight_p{bit}")[0] for bit in range(BITS)],
@@ -110,13 +149,21 @@ def parameters_from_logs(logs, temperature_c):
                                     printed("sampling", "error_p", SAMPLING_LEVELS)),
         "charge_n": sampling_charge(printed("sampling", "level_n", SAMPLING_LEVELS),
                                     printed("sampling", "error_n", SAMPLING_LEVELS)),
+        "pair_charge_p": pair_charge(printed("pair", "level_p", len(PAIR_LEVELS)),
+                                     printed("pair", "pair_charge_p_fc", len(PAIR_LEVELS)),
+                                     caps_p[1]),
+        "pair_charge_n": pair_charge(printed("pair", "level_n", len(PAIR_LEVELS)),
+                                     printed("pair", "pair_charge_n_fc", len(PAIR_LEVELS)),
+                                     caps_n[1]),
         "tau_low_ns": printed("tracking", "tau_low_ns")[0],
         "tau_mid_ns": printed("tracking", "tau_mid_ns")[0],
         "tau_high_ns": printed("tracking", "tau_high_ns")[0],
         "offset_low_v": printed("offset", "offset_mv")[0] * 1e-3,
         "offset_high_v": printed("offset", "offset_end_mv")[0] * 1e-3,
-        "comparator_noise_low_v": noise[0] * 1e-6,
-        "comparator_noise_high_v": noise[1] * 1e-6,
+        "preamp_noise_low_v": preamp_low,
+        "preamp_noise_high_v": preamp_high,
+        "latch_noise_low_v": latch_low,
+        "latch_noise_high_v": latch_high,
         "strobe_error_v": printed("decision", "strobe_error_uv")[0] * 1e-6,
         "unit_sigma": unit_sigma(),
         "temperature_k": temperature_c + 273.15,
@@ -134,13 +181,17 @@ IDEAL = {
     "c_slope_n": 0.0,
     "charge_p": [0.0] * SAMPLING_LEVELS,
     "charge_n": [0.0] * SAMPLING_LEVELS,
+    "pair_charge_p": [0.0] * len(PAIR_LEVELS),
+    "pair_charge_n": [0.0] * len(PAIR_LEVELS),
     "tau_low_ns": 0.0,
     "tau_mid_ns": 0.0,
     "tau_high_ns": 0.0,
     "offset_low_v": 0.0,
     "offset_high_v": 0.0,
-    "comparator_noise_low_v": 0.0,
-    "comparator_noise_high_v": 0.0,
+    "preamp_noise_low_v": 0.0,
+    "preamp_noise_high_v": 0.0,
+    "latch_noise_low_v": 0.0,
+    "latch_noise_high_v": 0.0,
     "strobe_error_v": 0.0,
     "unit_sigma": 0.0,
     "temperature_k": 300.15,
@@ -150,8 +201,8 @@ IDEAL = {
 
 def quiet(parameters):
     """The same converter without noise or mismatch, as the transistor benches see it."""
-    return {**parameters, "ktc_on": 0, "comparator_noise_low_v": 0.0,
-            "comparator_noise_high_v": 0.0, "unit_sigma": 0.0}
+    return {**parameters, "ktc_on": 0, "preamp_noise_low_v": 0.0, "preamp_noise_high_v": 0.0,
+            "latch_noise_low_v": 0.0, "latch_noise_high_v": 0.0, "unit_sigma": 0.0}
 
 
 def one_term(parameters, term):

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the converter around the SAR logic itself (rtl/sar_logic.sv).
-// The top plates sample the inputs with the switches' tracking error, their charge and kT/C
-// noise, then move by charge conservation as the logic raises bottom plates to the reference.
+// The top plates sample the inputs with the switches' tracking error, their charge, the preamp
+// pair's gate charge and kT/C noise, then move by charge conservation as the logic raises
+// bottom plates to the reference.
 // At each strobe the comparator sees the top-plate difference with its offset, noise and the
 // memory of its last decision, and drives the logic after the latch's delay. The parameters
 // come from block simulations at one corner, read from the file named by +model_params; with
@@ -28,6 +29,8 @@ module ampsar_model (
   localparam int Strobes = 10;
   localparam int P = 0;
   localparam int N = 1;
+  localparam int PairLevels = 19;
+  localparam real PairStep = 0.05;
 
   // block figures, ideal until the file is read
   real vref_strobe   [Strobes];   // reference at each strobe, MSB first (V)
@@ -36,13 +39,16 @@ module ampsar_model (
   real c_total       [2];         // top-plate capacitance at mid level (F)
   real c_slope       [2];         // relative change of that capacitance per volt
   real charge        [2][5];      // switches' charge against (v - 0.45), quartic (V)
+  real pair_charge   [2][PairLevels];  // pair's tracking charge over C_T, 0 to 0.9 V (V)
   real tau_low_ns = 0.0;          // tracking time constant at 0.045, 0.45 and 0.855 V
   real tau_mid_ns = 0.0;
   real tau_high_ns = 0.0;
   real offset_low_v = 0.0;        // comparator trip point at 0.45 and 0.9 V common mode
   real offset_high_v = 0.0;
-  real comparator_noise_low_v = 0.0;   // input-referred rms at 0.45 and 0.9 V common mode,
-  real comparator_noise_high_v = 0.0;  // an estimate from .noise
+  real preamp_noise_low_v = 0.0;  // input-referred rms at 0.45 and 0.9 V common mode,
+  real preamp_noise_high_v = 0.0; // estimates from .noise
+  real latch_noise_low_v = 0.0;
+  real latch_noise_high_v = 0.0;
   real strobe_error_v = 0.0;      // preamp memory of the last decision at the strobe
   real latch_delay_ns = 1.0;
   real unit_sigma = 0.0;          // relative sigma of one unit capacitor
@@ -75,12 +81,13 @@ module ampsar_model (
   // The switches open on the falling edge of sample. What the top plate holds is the input
   // delayed by the switch's time constant at that level, plus the charge that the switch
   // leaves there, plus kT/C noise. The preamp's gate charge near balance is part of the
-  // plate's capacitance.
+  // plate's capacitance; what the pair held while tracking, beyond that, is added here as
+  // the level it moves the plate by once the tail comes on.
   always @(negedge sample) begin
     v_sampled[P] = vinp - tau_at(vinp) * vinp_slope + sampling_charge(P, vinp)
-                   + (ktc_on ? gaussian(ktc_sigma(P)) : 0.0);
+                   + pair_shift(P, vinp) + (ktc_on ? gaussian(ktc_sigma(P)) : 0.0);
     v_sampled[N] = vinn - tau_at(vinn) * vinn_slope + sampling_charge(N, vinn)
-                   + (ktc_on ? gaussian(ktc_sigma(N)) : 0.0);
+                   + pair_shift(N, vinn) + (ktc_on ? gaussian(ktc_sigma(N)) : 0.0);
     strobe_index  = 0;
     last_decision = 0;
   end
@@ -140,9 +147,14 @@ module ampsar_model (
     return offset_low_v + (offset_high_v - offset_low_v) * (common_mode - MidLevel) / 0.45;
   endfunction
 
+  // the preamp's and the latch's noise, each interpolated, added in power
   function automatic real noise_at(input real common_mode);
-    return comparator_noise_low_v
-           + (comparator_noise_high_v - comparator_noise_low_v) * (common_mode - MidLevel) / 0.45;
+    real preamp, latch;
+    preamp = preamp_noise_low_v
+             + (preamp_noise_high_v - preamp_noise_low_v) * (common_mode - MidLevel) / 0.45;
+    latch = latch_noise_low_v
+            + (latch_noise_high_v - latch_noise_low_v) * (common_mode - MidLevel) / 0.45;
+    return $sqrt(preamp * preamp + latch * latch);
   endfunction
 
   function automatic real ktc_sigma(input int side);
@@ -154,6 +166,18 @@ module ampsar_model (
     x = level - MidLevel;
     return charge[side][0] + x * (charge[side][1] + x * (charge[side][2]
            + x * (charge[side][3] + x * charge[side][4])));
+  endfunction
+
+  // linear between the table's levels, held at its ends
+  function automatic real pair_shift(input int side, input real level);
+    real position;
+    int  index;
+    position = level / PairStep;
+    if (position <= 0.0) return pair_charge[side][0];
+    if (position >= PairLevels - 1) return pair_charge[side][PairLevels - 1];
+    index = int'($floor(position));
+    return pair_charge[side][index]
+           + (position - index) * (pair_charge[side][index + 1] - pair_charge[side][index]);
   endfunction
 
   function automatic real gaussian(input real sigma);
@@ -199,6 +223,7 @@ module ampsar_model (
       c_slope[side]   = 0.0;
       for (int k = 0; k < Bits; k++) weight[side][k] = (1 << k) / 512.0;
       for (int k = 0; k < 5; k++) charge[side][k] = 0.0;
+      for (int k = 0; k < PairLevels; k++) pair_charge[side][k] = 0.0;
     end
     if ($value$plusargs("model_params=%s", path)) read_parameters(path);
     void'($value$plusargs("model_seed=%d", seed));
@@ -211,6 +236,7 @@ module ampsar_model (
     if (name == "vref_strobe") return Strobes;
     if (name == "weight_p" || name == "weight_n") return Bits;
     if (name == "charge_p" || name == "charge_n") return 5;
+    if (name == "pair_charge_p" || name == "pair_charge_n") return PairLevels;
     return 0;
   endfunction
 
@@ -234,6 +260,8 @@ module ampsar_model (
       else if (name == "weight_n")                weight[N][index] = value;
       else if (name == "charge_p")                charge[P][index] = value;
       else if (name == "charge_n")                charge[N][index] = value;
+      else if (name == "pair_charge_p")           pair_charge[P][index] = value;
+      else if (name == "pair_charge_n")           pair_charge[N][index] = value;
       else if (name == "c_total_p")               c_total[P] = value;
       else if (name == "c_total_n")               c_total[N] = value;
       else if (name == "c_slope_p")               c_slope[P] = value;
@@ -243,8 +271,10 @@ module ampsar_model (
       else if (name == "tau_high_ns")             tau_high_ns = value;
       else if (name == "offset_low_v")            offset_low_v = value;
       else if (name == "offset_high_v")           offset_high_v = value;
-      else if (name == "comparator_noise_low_v")  comparator_noise_low_v = value;
-      else if (name == "comparator_noise_high_v") comparator_noise_high_v = value;
+      else if (name == "preamp_noise_low_v")      preamp_noise_low_v = value;
+      else if (name == "preamp_noise_high_v")     preamp_noise_high_v = value;
+      else if (name == "latch_noise_low_v")       latch_noise_low_v = value;
+      else if (name == "latch_noise_high_v")      latch_noise_high_v = value;
       else if (name == "strobe_error_v")          strobe_error_v = value;
       else if (name == "latch_delay_ns")          latch_delay_ns = value;
       else if (name == "unit_sigma")              unit_sigma = value;

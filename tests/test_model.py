@@ -56,12 +56,110 @@ def test_sampling_charge_refuses_short_or_crowded_levels():
         model.sampling_charge([0.05, 0.25, 0.45, 0.46, 0.85], [0.0] * 5)
 
 
+def test_pair_charge_over_the_plate_less_its_mid_level():
+    """A charge rising 20 fC/V on 5 pF moves the plate by 4 mV/V about 0.45 V."""
+    levels = list(model.PAIR_LEVELS)
+    charges_fc = [7.0 + 20.0 * (level - 0.45) for level in levels]
+    shifts = model.pair_charge(levels, charges_fc, 5e-12)
+    assert len(shifts) == 19
+    assert shifts[0] == pytest.approx(-1.8e-3)
+    assert shifts[9] == pytest.approx(0.0, abs=1e-12)
+    assert shifts[18] == pytest.approx(1.8e-3)
+
+
+def test_pair_charge_keeps_its_curvature():
+    levels = list(model.PAIR_LEVELS)
+    charges_fc = [2.0 + 3.0 * (level - 0.45) ** 2 for level in levels]
+    shifts = model.pair_charge(levels, charges_fc, 4e-12)
+    assert shifts[0] == pytest.approx(shifts[18]) == pytest.approx(3e-15 * 0.2025 / 4e-12)
+    assert min(shifts) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pair_charge_refuses_short_or_garbled_runs():
+    levels = list(model.PAIR_LEVELS)
+    charges = [0.0] * len(levels)
+    with pytest.raises(model.ModelError):
+        model.pair_charge(levels[:-1], charges[:-1], 5e-12)
+    with pytest.raises(model.ModelError):
+        model.pair_charge([level + 0.01 for level in levels], charges, 5e-12)
+    with pytest.raises(model.ModelError):
+        model.pair_charge(levels, charges[:-1] + [float("nan")], 5e-12)
+    with pytest.raises(model.ModelError):
+        model.pair_charge(levels, charges, 0.0)
+
+
+def test_comparator_noise_parts_must_make_up_the_total():
+    assert model.comparator_noise(120.0, 50.0, 130.0) == pytest.approx((120e-6, 50e-6))
+    with pytest.raises(model.ModelError):
+        model.comparator_noise(120.0, 50.0, 170.0)
+    with pytest.raises(model.ModelError):
+        model.comparator_noise(120.0, -50.0, 130.0)
+    with pytest.raises(model.ModelError):
+        model.comparator_noise(float("nan"), 50.0, 130.0)
+
+
+def block_logs(folder, drop=None, noise_total=(130.0, 250.0)):
+    """Logs of every block run with known figures; drop leaves one line out."""
+    pair_levels = [f"{level:.6f}" for level in model.PAIR_LEVELS]
+    figures = {
+        "dac": [("c_p", [5.0e-12, 5.5e-12, 6.0e-12]), ("c_n", [4.0e-12, 4.4e-12, 4.8e-12])]
+        + [(f"weight_{side}{bit}", [2 ** bit / 512]) for side in "pn" for bit in range(9)],
+        "sampling": [("level_p", [0.05, 0.25, 0.45, 0.65, 0.85]), ("error_p", [1e-3] * 5),
+                     ("level_n", [0.85, 0.65, 0.45, 0.25, 0.05]), ("error_n", [2e-3] * 5)],
+        "reference": [("vref_strobe", [0.9] * 10)],
+        "tracking": [("tau_low_ns", [1.0]), ("tau_mid_ns", [1.1]), ("tau_high_ns", [1.3])],
+        "offset": [("offset_mv", [0.5]), ("offset_end_mv", [-0.4])],
+        "noise": [("noise_uv", [120.0, 200.0]), ("latch_noise_uv", [50.0, 150.0]),
+                  ("comparator_noise_uv", list(noise_total))],
+        "decision": [("strobe_error_uv", [30.0])],
+        "pair": [("level_p", pair_levels),
+                 ("pair_charge_p_fc", [22.0 * level for level in model.PAIR_LEVELS]),
+                 ("level_n", pair_levels),
+                 ("pair_charge_n_fc", [-11.0 * level for level in model.PAIR_LEVELS])],
+    }
+    logs = {}
+    for name, lines in figures.items():
+        text = [f"{figure} = {value}" for figure, values in lines for value in values]
+        if drop and drop[0] == name:
+            text.remove(drop[1])
+        logs[name] = tmp = folder / f"{name}.log"
+        tmp.write_text("\n".join(text) + "\n")
+    return logs
+
+
+def test_parameters_from_known_logs(tmp_path):
+    parameters = model.parameters_from_logs(block_logs(tmp_path), 27.0)
+    assert parameters["preamp_noise_low_v"] == pytest.approx(120e-6)
+    assert parameters["preamp_noise_high_v"] == pytest.approx(200e-6)
+    assert parameters["latch_noise_low_v"] == pytest.approx(50e-6)
+    assert parameters["latch_noise_high_v"] == pytest.approx(150e-6)
+    # each side over its own plate at 0.45 V: p 5.5 pF, n 4.4 pF
+    assert parameters["pair_charge_p"][18] == pytest.approx(22e-15 * 0.45 / 5.5e-12)
+    assert parameters["pair_charge_n"][0] == pytest.approx(11e-15 * 0.45 / 4.4e-12)
+    assert parameters["pair_charge_n"][18] == pytest.approx(-11e-15 * 0.45 / 4.4e-12)
+
+
+def test_parameters_from_short_or_inconsistent_logs(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        model.parameters_from_logs(block_logs(tmp_path, drop=("pair", "pair_charge_n_fc = -0.0")),
+                                   27.0)
+    with pytest.raises(model.ModelError):
+        model.parameters_from_logs(block_logs(tmp_path, noise_total=(170.0, 250.0)), 27.0)
+
+
 def test_one_term_keeps_only_its_own_figures():
-    measured = {**model.IDEAL, "unit_sigma": 0.004, "offset_low_v": 1e-3}
+    measured = {**model.IDEAL, "unit_sigma": 0.004, "offset_low_v": 1e-3,
+                "preamp_noise_low_v": 1.5e-4, "latch_noise_low_v": 4e-5}
     mismatch = model.one_term(measured, "mismatch")
     assert mismatch["unit_sigma"] == 0.004
     assert mismatch["offset_low_v"] == 0.0
+    latch = model.one_term(measured, "latch_noise")
+    assert latch["latch_noise_low_v"] == 4e-5
+    assert latch["preamp_noise_low_v"] == 0.0
+    both = model.one_term(measured, "comparator_noise")
+    assert (both["preamp_noise_low_v"], both["latch_noise_low_v"]) == (1.5e-4, 4e-5)
     assert model.quiet(measured)["unit_sigma"] == 0.0
+    assert model.quiet(measured)["latch_noise_low_v"] == 0.0
 
 
 def test_parameters_missing_or_not_finite(tmp_path):
@@ -98,6 +196,39 @@ def test_comparator_offset_moves_the_codes(program, tmp_path):
     inputs = [-0.3 + LSB_V / 2, 0.3 + LSB_V / 2]
     codes = model.dc_codes(program, tmp_path, "offset", shifted, inputs)
     assert list(codes) == [ideal_code(vd) - 10 for vd in inputs]
+
+
+def test_pair_charge_widens_the_codes(program, tmp_path):
+    """A pair charge rising 2% of the level about 0.45 V on each plate widens the input 2%."""
+    slope = {**model.IDEAL, "pair_charge_p": [0.02 * (level - 0.45) for level in model.PAIR_LEVELS],
+             "pair_charge_n": [0.02 * (level - 0.45) for level in model.PAIR_LEVELS]}
+    inputs = [(200.5 * LSB_V) / 1.02, (-199.5 * LSB_V) / 1.02]
+    codes = model.dc_codes(program, tmp_path, "pair_slope", slope, inputs)
+    assert list(codes) == [712, 312]
+
+
+@pytest.mark.parametrize("side, moved", [("pair_charge_p", 10), ("pair_charge_n", -10)])
+def test_pair_charge_moves_its_own_plate(program, tmp_path, side, moved):
+    shifted = {**model.IDEAL, side: [10 * LSB_V] * len(model.PAIR_LEVELS)}
+    inputs = [-0.3 + LSB_V / 2, 0.3 + LSB_V / 2]
+    codes = model.dc_codes(program, tmp_path, side, shifted, inputs)
+    assert list(codes) == [ideal_code(vd) + moved for vd in inputs]
+
+
+def noisy_codes(program, folder, name, preamp_v, latch_v):
+    noisy = {**model.IDEAL, "preamp_noise_low_v": preamp_v, "preamp_noise_high_v": preamp_v,
+             "latch_noise_low_v": latch_v, "latch_noise_high_v": latch_v}
+    inputs = [(k + 0.5) * LSB_V for k in range(-100, 100)]
+    return list(model.dc_codes(program, folder, name, noisy, inputs))
+
+
+def test_preamp_and_latch_noise_add_in_power(program, tmp_path):
+    """On one seed the draws are the same, so 0.3 and 0.4 mV give the codes of 0.5 mV alone."""
+    both = noisy_codes(program, tmp_path, "both", 0.3e-3, 0.4e-3)
+    assert both == noisy_codes(program, tmp_path, "preamp", 0.5e-3, 0.0)
+    assert both == noisy_codes(program, tmp_path, "latch", 0.0, 0.5e-3)
+    assert both != noisy_codes(program, tmp_path, "sum", 0.7e-3, 0.0)
+    assert both != noisy_codes(program, tmp_path, "quiet", 0.0, 0.0)
 
 
 def test_swapped_weights_lose_codes(program, tmp_path):
