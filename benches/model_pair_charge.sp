@@ -5,9 +5,10 @@ model_pair_charge: the preamp pair's gate charge on each top plate while trackin
 * The converter samples in that state and decides with the pair on and near balance, the
 * state that model_dac reads. What the plate keeps is the difference of the two charges.
 * We sweep the plates slowly in each state and integrate the current that each plate's
-* source delivers: first tracking with the plates apart about 0.45 V (p rising, n falling),
+* source delivers: first tracking with the plates on either side of 0.45 V (p rising, n falling),
 * as the input puts them, then on with both plates together, as balance puts them. The
 * difference of the two charges at a level is the tracking state's charge, less a constant.
+* At tt a ramp twice as slow, or a 0.5 ns step, moves no level's figure by more than 0.02 fC.
 
 .param tsettle = 200n
 .param tramp = 1u
