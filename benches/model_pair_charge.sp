@@ -12,7 +12,9 @@ model_pair_charge: the preamp pair's gate charge on each top plate while trackin
 * 0.45 V as the input puts them, and integrate the current that each plate's source
 * delivers. Then, with the pair on, an AC run at each level reads one plate's capacitance
 * with both plates there, as model_dac does, and we integrate it over the levels. The
-* difference is the tracking state's charge, less a constant. At tt a ramp twice as slow,
+* difference is the tracking state's charge, less a constant. Sweeping both plates together
+* with the pair on reads a much smaller capacitance above 0.45 V, since the pair's source
+* follows them, and it would credit the model with a gain that it never applies. At tt a ramp twice as slow,
 * or a 0.5 ns step, moves no level's tracking charge by more than 0.02 fC.
 
 .param tsettle = 200n
