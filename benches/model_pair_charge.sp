@@ -14,8 +14,11 @@ model_pair_charge: the preamp pair's gate charge on each top plate while trackin
 * with both plates there, as model_dac does, and we integrate it over the levels. The
 * difference is the tracking state's charge, less a constant. Sweeping both plates together
 * with the pair on reads a much smaller capacitance above 0.45 V, since the pair's source
-* follows them, and it would credit the model with a gain that it never applies. At tt a ramp twice as slow,
-* or a 0.5 ns step, moves no level's tracking charge by more than 0.02 fC.
+* follows them. Taken against that sweep, the term also carried the coupling between the
+* two gates through the pair's source, which is the same on both plates at the balanced
+* decisions, and it moved the model's codes 2 LSB outward at -0.8 and 0.75 V (ss_hot).
+* At tt a ramp twice as slow, or a 0.5 ns step, moves no level's tracking charge by more
+* than 0.02 fC.
 
 .param tsettle = 200n
 .param tramp = 1u
