@@ -150,7 +150,7 @@ def worst_by_corner(values):
 def measured_terms(run):
     run = pathlib.Path(run)
     rows = measure.read_rows(run / "spec" / "values.csv")
-    for row in ("gain_error", "comparator_noise"):
+    for row in ("gain_error", "comparator_noise_total"):
         if row not in rows:
             raise measure.RecordError(f"{run}: values.csv has no row {row}")
 
@@ -163,8 +163,8 @@ def measured_terms(run):
                 for corner in taus["tau_mid_ns"]}
     return {
         "gain error (%)": Measured("adc_dc.gain_error_pct", worst_by_corner(rows["gain_error"])),
-        "comparator noise (uV)": Measured("comp_noise.noise_uv",
-                                          worst_by_corner(rows["comparator_noise"])),
+        "comparator noise (uV)": Measured("comp_noise.comparator_noise_uv",
+                                          worst_by_corner(rows["comparator_noise_total"])),
         "decision error (uV)": Measured("comp_decide.strobe_error_uv",
                                         printed("comp_decide", "strobe_error_uv")),
         "buffer settling (mV)": Measured("refbuf_step.settle_error_mv",
@@ -192,7 +192,7 @@ def print_measured(run, total_cap, unit_area_um2):
     settling = terms["buffer settling (mV)"].value * 1e-3 / LSB_V / math.sqrt(3)
     lines = [
         ("kT/C", ktc_lsb(total_cap + parasitic), "C_T and the top-plate parasitic, 125 C"),
-        ("comparator noise", noise, "preamp .noise estimate, latch excluded"),
+        ("comparator noise", noise, "preamp and latch .noise estimates, added in power"),
         ("decision error", decision, "preamp error at the strobe, taken as its peak"),
         ("buffer settling", settling, "error 18 ns after the MSB step, uniform to its peak"),
         ("capacitor mismatch", mismatch_lsb(unit_area_um2), "kit figure on the unit's area, no run"),

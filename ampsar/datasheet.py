@@ -36,13 +36,16 @@ ROW_SOURCES = {"model_agreement": "model against transistors, buffer extracted"}
 BUDGET_TERMS = (
     ("quantisation", "error_quantisation_lsb", budget.QUANTISATION_LSB),
     ("kT/C", "error_ktc_lsb", budget.TERMS["kT/C"][0]),
-    ("comparator noise", "error_comparator_noise_lsb", budget.TERMS["comparator noise"][0]),
+    ("comparator noise, preamp and latch", "error_comparator_noise_lsb",
+     budget.TERMS["comparator noise"][0]),
+    ("of which the latch", "error_latch_noise_lsb", None),
     ("comparator offset and memory", "error_comparator_decision_lsb",
      budget.TERMS["decision error"][0]),
     ("reference at the strobes", "error_reference_lsb", budget.TERMS["buffer settling"][0]),
     ("capacitor mismatch", "error_mismatch_lsb", budget.TERMS["capacitor mismatch"][0]),
     ("DAC weights and top-plate capacitance", "error_dac_weights_lsb", None),
     ("sampling charge", "error_sampling_charge_lsb", None),
+    ("pair's tracking-state charge", "error_pair_charge_lsb", None),
     ("switch tracking", "error_tracking_lsb", budget.TERMS["switch tracking"][0]),
     ("total", "error_total_lsb", budget.TOTAL_LSB),
 )
@@ -166,7 +169,8 @@ def budget_table(run):
              "The allocations beside the model's terms at each corner (LSB rms, worst seed). "
              "Each term is the error that it adds to the ideal converter alone, from the "
              "difference in error power between two records, so a term that adds none reads "
-             "0.000. The budget has no allocation for the two terms marked with a dash.", "",
+             "0.000. The budget has no allocation for the terms marked with a dash, and the latch's "
+             "noise is part of the comparator noise above it.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - term", "     - allocation", *[f"     - {corner}" for corner in CORNERS]]
     for label, figure, allocation in BUDGET_TERMS:

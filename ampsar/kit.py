@@ -10,6 +10,7 @@ CORNERS = {
     "ss_hot": {"process": "ss", "temp": 125, "vdd": 1.08, "vdda": 2.97, "passive": "wcs"},
     "ss_cold": {"process": "ss", "temp": -40, "vdd": 1.08, "vdda": 2.97, "passive": "wcs"},
     "ff_cold": {"process": "ff", "temp": -40, "vdd": 1.32, "vdda": 3.63, "passive": "bcs"},
+    "ff_hot_low": {"process": "ff", "temp": 125, "vdd": 1.08, "vdda": 2.97, "passive": "bcs"},
 }
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

@@ -1,5 +1,6 @@
 model_sampling: what the top plates hold after the sampling edge, at five input levels
 .include $ROOT/top/ampsar.sp
+.include $ROOT/benches/sources.sp
 
 .param tclk = {1/24e6}
 .param ttrack = {2*tclk}
@@ -31,8 +32,8 @@ vinn inn_src 0 pwl(0 {0.45-vd0/2}
 + {2*tperiod+10n} {0.45-vd1/2} {2*tperiod+10.2n} {0.45-vd2/2}
 + {3*tperiod+10n} {0.45-vd2/2} {3*tperiod+10.2n} {0.45-vd3/2}
 + {4*tperiod+10n} {0.45-vd3/2} {4*tperiod+10.2n} {0.45-vd4/2})
-xrinp inp_src inp 0 rppd w=2u l=1.5u
-xrinn inn_src inn 0 rppd w=2u l=1.5u
+xrinp inp_src inp input_source
+xrinn inn_src inn input_source
 
 * sample high while tracking, with 0.5 ns edges as from the logic's buffer
 vsample sample_src 0 pulse({vdd} 0 {ttrack} 0.5n 0.5n {tperiod-ttrack-0.5n} {tperiod})

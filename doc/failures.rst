@@ -427,3 +427,24 @@ level shifter or the preamp should be run through this case again. The first
 version of the five cases also took 108 s at tt with a 5 ns largest step, nearly all
 of it in the quiet 17 us after start-up; 50 ns moved settle_us by under 0.01 us and
 the peaks by under 1 mV at tt.
+
+The latch's noise read through a held node
+------------------------------------------
+The first latch-noise estimate in comp_noise held the latch's internal nodes at their
+level through 1 kH. At ss_cold the operating point came only from ngspice's transient
+fallback, which cannot move current through 1 kH, so the pair's drains sat at 6 mV,
+the pair was in triode and the latch read 7.9 mV of input noise. The deck now holds
+those nodes with voltage sources and reads their currents through 1 Mohm
+transresistances; at tt both ways give 443 uV at the latch's input.
+
+The pair's tracking charge against the wrong reference
+------------------------------------------------------
+The first model_pair_charge took the charge that the model already credits the pair
+with from a sweep of both plates together with the pair on. The pair's source then
+follows its gates, so that sweep reads about 5 fF/V above 0.45 V against 30 fF with one
+plate driven, as model_dac reads it. The term then also carried the coupling of the two
+gates through the source, which is the same on both plates at the balanced decisions:
+0.087 LSB at ss_hot and 0.124 LSB at ff_hot_low, the model's SNDR 59.92 and 59.62 dB,
+and its DC codes 2 LSB outward at -0.8 and 0.75 V (signoff sim on a4e8e54). The
+reference is now one plate's capacitance at each level with the pair on, integrated
+over the levels (638a47d): 0.048 LSB at ss_hot and 0.067 LSB at ff_hot_low.
