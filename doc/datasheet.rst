@@ -44,11 +44,13 @@ Pins
    * - vinp, vinn
      - analog in
      - 0 to 0.9 V, 0.45 V common mode
-     - differential input, sampled on the falling edge of clock 1
+     - differential input, sampled on the falling edge of clock 1; source impedance
+       200 ohm at most
    * - vref_in
      - analog in
      - 0.9 V
-     - reference, buffered on chip; the buffer's input draws no DC current
+     - reference, buffered on chip and held by 10 pF inside the IP; the buffer's input
+       draws no DC current; source impedance 10 kohm at most
    * - clk
      - in
      - vdd
@@ -112,11 +114,31 @@ Operating conditions
      - -0.9 V
      -
      - +0.9 V
+   * - source impedance of vinp and vinn
+     -
+     -
+     - 200 ohm
+   * - source impedance of vref_in
+     -
+     -
+     - 10 kohm
 
-The four sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot (1.08/2.97 V, 125 C, slow
-passives), ss_cold (1.08/2.97 V, -40 C, slow passives) and ff_cold (1.32/3.63 V,
--40 C, fast passives). The crossings that the corners leave out are run outside CI
-and reported in the crossings page.
+The five sign-off corners are tt (1.2/3.3 V, 27 C), ss_hot (1.08/2.97 V, 125 C, slow
+passives), ss_cold (1.08/2.97 V, -40 C, slow passives), ff_cold (1.32/3.63 V, -40 C,
+fast passives) and ff_hot_low (1.08/2.97 V, 125 C, fast passives), where the leakage
+into vref peaks. The crossings that the corners leave out are run outside CI and
+reported in the crossings page.
+
+Every bench drives vref_in and the inputs through the largest source impedances
+above, as rppd resistors that never fall below those figures at any corner (about
+10.1 to 12.5 kohm and 211 to 255 ohm). The IP holds its own 10 pF on vref_in, because
+the buffer's 960 um input pair couples the MSB step's droop back into its input. From
+a 10 kohm source the pin then moves by about 2 mV during the step, and vref 18 ns
+after the step is within 0.03 mV of where a stiff source leaves it (refbuf_step at
+ss_hot, signoff sim on a copy of 6ffce4c with the 4 pF decap). After power-up the pin
+settles with the source's time constant, 10 kohm by 10 pF. A larger source on vinp and
+vinn adds its resistance times the array's 4.7 pF to the switches' tracking time
+constant; it was not simulated.
 
 Timing
 ------
