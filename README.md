@@ -296,8 +296,13 @@ part of it is within 20 um, so the script is the stricter of the two.
 The machine needs the tools that the chip image provides (ngspice 45, Verilator,
 Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under
 `PDK_ROOT`) and the `signoff` command. `make setup` installs the Debian packages (make,
-g++, rsync, patch) and the PyPI packages (numpy, pytest, gdstk, matplotlib) that the
-build and the tests use; every one of them is served as named.
+g++, rsync, patch, python3-venv) and then the PyPI packages (numpy, pytest, gdstk,
+matplotlib) into a virtual environment inside the checkout, `.venv/`, because a Debian
+system Python is externally managed and refuses `pip install`. The Makefile puts
+`.venv/bin` first on PATH, so the benches' `python3` commands under signoff use it too.
+Every package is served as named. `make setup` was tried on a fresh clone as a new user
+would run it, with `env -i PATH=/usr/local/bin:/usr/bin:/bin` and an empty HOME, where
+`python3` is Debian's own 3.13.
 
 | command | what it does |
 |---|---|
