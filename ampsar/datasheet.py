@@ -228,8 +228,7 @@ def power_table(run, power_log):
              ("total", "total_mw"))
     commit_file = power_log.parent / "commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else "not recorded"
-    lines += ["", f"The split by block comes from make power_split at tt on commit {commit} "
-              f"({power_log.parent}), "
+    lines += ["", f"The split by block comes from make power_split at tt on commit {commit}, "
               "over two conversions near mid-scale, from the supply pins of each block. "
               "The logic's own power is an estimate of the flow and is not in these "
               "figures.", "",

@@ -207,3 +207,69 @@ clone with an empty HOME, 8 cores) unless a row names another run.
        LSB rms in all and 58.8 dB against the allocation's 0.40 LSB and 58.2 dB. The
        buffer's settling term, 0.199 LSB from 0.607 mV at ss_hot, is over its 0.15
        LSB, and the other terms leave room for it
+
+Review of the landed converter
+------------------------------
+
+The converter as landed after the model and the logic was read again at a design
+review, with three short runs on a copy (comp_offset at ss_hot, refbuf_step from a
+weaker reference source, and single devices of the kit for the DAC drivers). Its
+findings G1 to G5 are below. The fifth sign-off corner, ff_hot_low (ff, 125 C,
+1.08/2.97 V, bcs passives), came with them. Figures are from the sign-off run of
+2026-12-25 on commit 43c745e (``signoff run -j 5`` on the three configurations in a
+clean clone, with the make setup and make test of .ci/run before it) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every bench fed vref_in through 1 kohm with 0.6 pF on the buffer's input, which
+       the top level did not have, and the datasheet set no source impedance. From
+       10 kohm with no capacitor, vref_in kicked 32.8 mV and vref was 5.28 mV off 18
+       ns after the MSB step at ss_hot.
+     - fails buffer_settling for a source the datasheet allowed
+     - The IP holds 10 pF on vref_in (cells/ref_input.sp, in the top level). The
+       datasheet allows 10 kohm on vref_in and 200 ohm on vinp and vinn, and every
+       bench drives them through benches/sources.sp, rppd that never falls below
+       those figures. With a stiff input the buffer's own settling was 0.92 mV at
+       ss_hot (doc/failures.rst), so the decap went from 5 to 4 pF.
+     - refbuf_step and adc_dc at every corner from those sources: settling 0.462 mV
+       at worst (ss_hot), phase margin 61.9 deg at worst (ff_hot_low)
+   * - G2
+     - The crossing page was made before the model existed, so sndr and
+       model_agreement had no verdict at any crossing, and make crossings did not
+       run the model.
+     - a claim on the headline row over the whole range that no run supported
+     - make crossings runs the model and every bench that prints a specification
+       row at the three crossings that the corners still leave out; ff_hot_low is a
+       sign-off corner now.
+     - doc/crossings.rst, which names its run and commit
+   * - G3
+     - The model left out the latch's noise and the pair's gate charge in the
+       tracking state, so its SNDR margin was smaller than printed.
+     - the stretch claim on sndr was unsupported
+     - comp_noise adds the latch's noise, integrated over its decision window and
+       referred through the preamp's gain (an estimate from .noise), and the model
+       uses the sum. A new block run, model_pair_charge, gives the tracking-state
+       charge against level, which joins q(v). Both are in the term table.
+     - model at every corner: sndr 60.02 dB at worst (ss_cold), stretch met by 0.02
+       dB; comparator_noise_total 204.7 uV at worst (ff_hot_low) against the
+       project's 211 uV
+   * - G4
+     - lv overstress rested on one simultaneous 1 us ramp, and the zero-state
+       start-up recorded no voltage.
+     - the datasheet's claim on lv terminals was unsupported for other supply orders
+     - bias_startup runs five power-ups (the ramp, the zero state, vdda first with
+       the preamp tracking and with it enabled, vdd first, the later supply each
+       time 4 us late and fast) and prints the largest voltage across each lv
+       device's own terminals in each.
+     - row lv_overstress_startup at every corner: 1.321 V at worst (ff_cold, vdd
+       itself); the highest start-up net is a preamp output at 1.18 V (ss_cold,
+       vdda first, preamp enabled)
