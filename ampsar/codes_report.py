@@ -21,9 +21,9 @@ def read_columns(folder, corners, record="adc_dc_codes.txt"):
 
 def table(columns, corners):
     inputs = next(iter(columns.values()))[:, 0]
-    yield f"{'input mV':>10}" + "".join(f"{corner:>9}" for corner in corners)
+    yield f"{'input mV':>10}" + "".join(f"{corner:>11}" for corner in corners)
     for row, value in enumerate(inputs):
-        cells = "".join(f"{int(columns[c][row, 1]):>9}" if c in columns else f"{'-':>9}"
+        cells = "".join(f"{int(columns[c][row, 1]):>11}" if c in columns else f"{'-':>11}"
                         for c in corners)
         yield f"{value * 1e3:>10.1f}{cells}"
 
