@@ -49,116 +49,131 @@ capacitor.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 on commit cdf772f: `.ci/run` on a clean clone
-with an empty HOME, which drew the buffer, ran `make check`, the layout rule script
-and `signoff run` on the three configurations at the four corners, in 24 min 4 s on
-8 cores. The reference buffer's three leaves are drawn (see Layout below), and every
-bench that holds the buffer simulates their extracted netlists, with capacitance only.
-The other blocks are simulated from their hand-written schematics with estimated wire
-loads. The column "from" says which: extracted means the buffer's leaves extracted and
-the rest schematic, and model means the real-number model with parameters from block
-runs at the same corner. Each figure is the worst over the corners (tt; ss at 125 C and
--40 C with 1.08/2.97 V; ff at -40 C with 1.32/3.63 V). The margin is the distance to
-the limit, as a share of the limit where the limit is a maximum. Rows marked (project)
-are the project's own, in `signoff/ampsar.toml`; the others are the specification's.
-The datasheet (`doc/datasheet.rst`) has every row at each corner from the same run.
+Figures from the sign-off run of 2026-12-25 on commit 43c745e: a clean clone with
+`make setup`, `make test layout_rules` and then `signoff run -j 5` on the three
+configurations at the five corners, on 8 cores shared with other simulations (the
+commits after it change docs and report formats only). The reference buffer's three
+leaves are drawn (see Layout below), and every bench that holds the buffer simulates
+their extracted netlists, with capacitance only. The other blocks are simulated from
+their hand-written schematics with estimated wire loads, which is why signoff calls
+every row "met on the schematic". The column "from" says which: extracted means the
+buffer's leaves extracted and the rest schematic, and model means the real-number
+model with parameters from block runs at the same corner. Each figure is the worst over
+the corners (tt; ss at 125 C and -40 C with 1.08/2.97 V; ff at -40 C with 1.32/3.63 V;
+ff at 125 C with 1.08/2.97 V, ff_hot_low). The margin is the distance to the limit, as
+a share of the limit where the limit is a maximum. Rows marked (project) are the
+project's own, in `signoff/ampsar.toml`; the others are the specification's. The
+datasheet (`doc/datasheet.rst`) has every row at each corner from the same run.
 
 | row | limit | figure | worst at | margin | from |
 |---|---|---|---|---|---|
-| buffer DC loop gain | 85 dB or more (95 stretch) | 93.9 dB | ss_hot | 8.9 dB (stretch missed by 1.1 dB) | extracted |
-| buffer phase margin into the DAC and decap | 55 deg or more | 68.9 deg | ff_cold | 13.9 deg | extracted |
-| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.607 mV | ss_hot | 31% | extracted |
-| boost loop phase margin, each of four | 45 deg or more | 64.5 deg | ff_cold | 19.5 deg | extracted |
-| comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.34 mV (2.25 to 2.34) | ss_hot | 22% | schematic |
-| comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.33 mV (2.25 to 2.33) | ff_cold | 22% | schematic |
-| comparator noise, an estimate from .noise (project) | 211 uV or less | 170 uV | ss_hot | 19% | schematic |
+| buffer DC loop gain | 85 dB or more (95 stretch) | 77.1 dB (93.9 to 101.8 at the other corners) | ff_hot_low | missed by 7.9 dB, pending | extracted |
+| buffer phase margin into the DAC and decap | 55 deg or more | 61.9 deg | ff_hot_low | 6.9 deg | extracted |
+| buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.462 mV | ss_hot | 48% | extracted |
+| boost loop phase margin, each of four | 45 deg or more | 64.1 deg | ff_cold | 19.1 deg | extracted |
+| comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.53 mV (2.25 to 2.53) | ff_hot_low | 16% | schematic |
+| comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.43 mV (2.25 to 2.43) | ff_hot_low | 19% | schematic |
+| preamp noise, an estimate from .noise (project) | 211 uV or less | 191 uV | ff_hot_low | 9% | schematic |
+| preamp and latch noise, estimates from .noise (project) | 211 uV or less | 205 uV | ff_hot_low | 3% | schematic |
 | wrong decisions at +-0.5 LSB after the MSB step (project) | none | none at every corner | | in the strobe error below | extracted |
-| sampling-switch tracking distortion (project) | 0.10 LSB or less | 0.052 LSB | ss_hot | 48% | schematic |
-| bias start-up from a ramp and from the zero state | 2 us or less | 0.82 us | ss_hot | 59% | extracted |
-| start-up branch current once started | 0.1% or less | 7e-6 % | ss_hot | over 99.99% | extracted |
+| sampling-switch tracking distortion (project) | 0.10 LSB or less | 0.054 LSB | ss_hot | 46% | schematic |
+| bias start-up in every case and supply order | 2 us or less | 0.86 us | ss_hot | 57% | extracted |
+| start-up branch current once started | 0.1% or less | 3e-5 % | ff_hot_low | over 99.9% | extracted |
 | eight codes in order | met | met at every corner | | | extracted |
-| distance from the best-fit line | 2 LSB or less | 0.55 LSB | ff_cold | 73% | extracted |
-| gain error | within 2% | +1.56% (+1.38 to +1.56) | ss_hot | 22% | extracted |
+| distance from the best-fit line | 2 LSB or less | 0.55 LSB | ss_cold | 73% | extracted |
+| gain error | within 2% | +1.81% (+1.38 to +1.81) | ff_hot_low | 10% | extracted |
 | power from both supplies at 2 MS/s | 4 mW or less at tt | 3.38 mW | tt | 15% | extracted |
 | peak voltage on lv nets from power-up on (project) | 1.5 V or less | 1.32 V | ff_cold | 12% | extracted |
-| buffer folding node (project) | 0.25 to 0.55 V | 0.284 to 0.463 V | ss_cold | 34 mV | extracted |
-| sink and NMOS cascode Vds - Vdsat (project) | 50 mV or more | 146 mV | ss_cold | 96 mV | extracted |
+| peak voltage across lv terminals in every start-up case (project) | 1.5 V or less | 1.32 V | ff_cold | 12% | extracted |
+| buffer folding node (project) | 0.25 to 0.55 V | 0.284 to 0.495 V | ss_cold | 34 mV | extracted |
+| sink and NMOS cascode Vds - Vdsat (project) | 50 mV or more | 127 mV | ff_hot_low | 77 mV | extracted |
 | buffer offset (project) | within 2 mV | 0.029 mV | ff_cold | 99% | extracted |
-| SNDR at 0.9 of full scale, worst of five seeds | 58 dB or more (60 stretch) | 60.53 dB (60.53 to 60.70) | ss_hot | 2.5 dB (stretch met by 0.5 dB) | model |
-| model against transistors on the eight codes | 1 LSB or less | 1 LSB (0 to 1) | tt, ss_hot, ff_cold | met | model and extracted |
+| SNDR at 0.9 of full scale, worst of five seeds | 58 dB or more (60 stretch) | 60.02 dB (60.02 to 60.69) | ss_cold | 2.0 dB (stretch met by 0.02 dB) | model |
+| model against transistors on the eight codes | 1 LSB or less | 1 LSB at every corner | | met | model and extracted |
 | failed checks of the logic's self-checking bench | none | none in 768187 checks | | | RTL in Icarus |
 | unknown outputs after reset | none | none in 768 checks | | | RTL in Icarus |
 | worst setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.149 ns (hold) | flow | 0.149 ns | OpenROAD flow |
 | violations after detailed routing | none | none | | | OpenROAD flow |
 
-The buffer's own configuration, `signoff/ref_buffer.toml`, ends SIGNOFF PASS in the
-same run: DRC and LVS are clean on the three leaves, and its loop-gain row, on the
-extracted leaves with the converter's DAC, drivers, switches, decap and bias as load,
-gives the same 93.9 dB at ss_hot.
+ampsar ends SIGNOFF OPEN in this run: every row is met but the buffer's loop gain at
+ff_hot_low, which stands in `signoff/pending` with its figure. The DAC drivers' lv PMOS
+pull-ups leak into vref with about 0.36 uS there, so the OTA's output resistance is
+shunted. Their replacement by thick-oxide NMOS pull-ups, each gate swung to vdda by a
+level shifter of its own, is not built yet (review G5 in `doc/design_review.rst`). The
+buffer's own configuration, `signoff/ref_buffer.toml`, is OPEN on the same row (DRC and
+LVS clean on the three leaves, the loop gain 77.1 dB at ff_hot_low on the extracted
+leaves with the converter's DAC, drivers, switches, decap and bias as load), and
+`signoff/buffer_crossings.toml`, now at ss_hot_bcs alone, ends SIGNOFF PASS. The
+buffer's planted layout fault is caught (the layout rule script's LU.b check) in a run
+of `signoff/ref_buffer.toml` with `.venv/bin` first on PATH, as make puts it; the first
+run of that configuration, called outside make, could not import gdstk and failed.
 
 What the margins rest on:
 
 - The comparator decides right at every corner on residues of +0.88 and -0.88 mV just
   after a full-swing MSB decision of the other sign (`comp_decide`), because the DAC
-  moves on the latch's decision, about 1 to 2 ns after the strobe, and the preamp then
-  has about 40 ns to settle. Its output's remaining error at the strobe, referred to its
-  input, is at most 51 uV (ss_hot), under 6% of the 0.88 mV residue.
-- The gain error holds 22% of its limit with the top-plate wiring worked out from a
-  floorplan of the array (`tools/gen_cap_dac.py`, 28.8 fF to fixed nodes a side).
-- The comparator offset stays at 2.35 mV or less from 30 samples at every corner and
+  moves on the latch's decision, 0.86 (ff_hot_low) to 1.92 ns (ss_cold) after the
+  strobe, and the preamp then has about 40 ns to settle. Its output's remaining error
+  at the strobe, referred to its input, is at most 40 uV (ss_hot), under 5% of the
+  0.88 mV residue.
+- The buffer settles with its input held by the IP's own 10 pF (`cells/ref_input.sp`)
+  from the datasheet's largest source, 10 kohm, and a 4 pF decap. Before, the benches'
+  own input network had carried part of it (doc/failures.rst).
+- The gain error holds 10% of its limit at ff_hot_low with the top-plate wiring worked
+  out from a floorplan of the array (`tools/gen_cap_dac.py`, 28.8 fF to fixed nodes a
+  side).
+- The comparator offset stays at 2.53 mV or less from 30 samples at every corner and
   both common modes. `make offset100` on commit 1cb9c27 (2026-12-25, the comparator's
   cells as now) gave 2.07, 2.14, 2.00 and 2.06 mV at 0.45 V and 2.06, 2.08, 2.00
-  and 2.06 mV at 0.9 V at tt, ss_hot, ss_cold and ff_cold from 100 samples.
-- The model's SNDR holds 2.5 dB over its row at the worst corner, from 0.311 LSB rms of
-  error in all (ss_hot). After quantisation the largest terms there are the
-  comparator's noise (0.080 LSB), the switches' tracking (0.063) and their charge
-  (0.061); the datasheet lists every term at each corner beside its allocation.
-- `make budget` on this run puts the measured terms together by hand: 0.373 LSB rms in
-  all, 58.8 dB, against the 0.40 LSB and 58.2 dB of the allocation. It charges the
-  buffer with its error 18 ns after the MSB step (0.199 LSB, from 0.607 mV at ss_hot),
-  as the allocation was set. Since the DAC now moves on the latch's decision, the next
-  strobe comes about 40 ns after the step, and the model, which reads the reference at
-  each strobe, finds no error from it. That is most of the difference between the two
-  totals.
+  and 2.06 mV at 0.9 V at tt, ss_hot, ss_cold and ff_cold from 100 samples, and the
+  same 100 samples at ff_hot_low on 7919ff9 gave 2.32 and 2.22 mV.
+- The model's SNDR holds 2.0 dB over its row at the worst corner, from 0.330 LSB rms of
+  error in all (ss_cold). After quantisation the largest terms there are the preamp
+  pair's tracking-state charge (0.124 LSB), the comparator's noise with the latch's
+  (0.064) and the switches' charge (0.060); the datasheet lists every term at each
+  corner beside its allocation. The stretch row is met by 0.02 dB there.
+- `make budget` on this run puts the measured terms together by hand: 0.356 LSB rms in
+  all, 59.2 dB, against the 0.40 LSB and 58.2 dB of the allocation. It charges the
+  buffer with its error 18 ns after the MSB step (0.152 LSB, from 0.462 mV at ss_hot),
+  as the allocation was set, and the comparator with the preamp's and the latch's
+  noise (0.116 LSB from 205 uV at ff_hot_low). The budget's first-order decap choice
+  still reads 5 pF; the 4 pF decap comes from refbuf_step runs instead.
 
 The phase margins are read with two injections at the loop's break (Middlebrook's
 method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
-prints the margin that a voltage injection alone would give, which reads about 5
-degrees higher (74.4 against 68.9 at ff_cold). The stretch row on loop gain is missed
-at ss_hot (93.9 against 95 dB).
+prints the margin that a voltage injection alone would give, which reads about 6
+degrees higher (68.2 against 61.9 at ff_hot_low).
 
 Seven of the nine deck benches still reach their operating point at some corners only
 through ngspice's transient fallback (signoff notes each). Each AC and noise bench
 therefore checks its point: 20 us of transient from it may move no node of the loop
 by 1 mV, which a point that has not settled would, and a true DC solution does not.
-The largest drift in this run is 11 uV at the corners (refbuf_boost) and 37 uV at
-the two crossings that CI runs. The transient benches have no drift check of their
-own; refbuf_step checks the buffer's offset and the switch state before its step. The
-model's DAC run holds its floating plates through 1 kH and checks each reading, because
-the fallback once left a plate off its level (doc/failures.rst).
+The largest drift in this run is 47 uV (refbuf_loop at ff_hot_low). The transient
+benches have no drift check of their own; refbuf_step checks the buffer's offset and
+the switch state before its step. The model's DAC run holds its floating plates through
+1 kH and checks each reading, because the fallback once left a plate off its level
+(doc/failures.rst).
 
-Outside CI, `make crossings` runs each block's shortest bench at the four crossings of
-the specification's ranges that the corners leave out (`doc/crossings.rst`, which
-names its run). There the buffer's loop gain is 77.1 dB against 85 at ff, 125 C and
-1.08/2.97 V, where the DAC drivers' PMOS leak into vref; that row stands in
-`signoff/buffer_crossings.toml`, which CI runs (77.1 dB on the extracted leaves in
-this run), and in `signoff/pending` with its figure. Every other row is met at the
-crossings, except power, which the specification sets at tt alone (4.40 and 4.58 mW at
-the two hot crossings). The page's run is on 3d6a980, with the buffer extracted.
+Outside CI, `make crossings` runs the model and every bench that prints a
+specification row at the three crossings of the specification's ranges that the
+corners leave out (`doc/crossings.rst`, which names its run, on 43c745e). There sndr
+and model_agreement are met at every crossing, and so is every other row except power,
+which the specification sets at tt alone, and the loop gain's stretch row. The page
+lists each miss with its figure.
 
 The eight codes of the same run, on transistors and, after the slash, on the model
 without noise or mismatch:
 
-| input (mV) | ideal | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| -800 | 56 | 50/50 | 49/50 | 50/50 | 50/50 |
-| -550 | 199 | 194/194 | 194/194 | 194/194 | 194/194 |
-| -300 | 341 | 338/338 | 338/338 | 339/339 | 339/338 |
-| -100 | 455 | 454/454 | 454/454 | 454/454 | 454/454 |
-| 0 | 511/512 | 512/511 | 511/511 | 512/512 | 511/512 |
-| 200 | 625 | 627/627 | 627/627 | 627/627 | 627/627 |
-| 450 | 768 | 771/771 | 771/771 | 771/771 | 771/771 |
-| 750 | 938 | 945/944 | 945/944 | 944/944 | 944/944 |
+| input (mV) | ideal | tt | ss_hot | ss_cold | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|---|
+| -800 | 56 | 50/50 | 49/50 | 50/50 | 50/50 | 48/49 |
+| -550 | 199 | 194/194 | 194/194 | 194/194 | 194/194 | 193/193 |
+| -300 | 341 | 338/338 | 338/338 | 339/339 | 339/339 | 338/338 |
+| -100 | 455 | 454/454 | 454/454 | 454/454 | 454/454 | 454/454 |
+| 0 | 511/512 | 511/511 | 511/511 | 511/512 | 511/512 | 512/511 |
+| 200 | 625 | 627/627 | 627/627 | 627/627 | 627/627 | 627/627 |
+| 450 | 768 | 771/771 | 771/771 | 771/771 | 771/771 | 772/772 |
+| 750 | 938 | 945/944 | 945/944 | 944/944 | 944/944 | 946/945 |
 
 The slope is above the ideal because the top-plate parasitics (the preamp pair,
 the switches and the wiring) attenuate the DAC steps while the sampled input
@@ -319,7 +334,7 @@ would run it, with `env -i PATH=/usr/local/bin:/usr/bin:/bin` and an empty HOME,
 | `make model_sweeps` | the model's long records (code density, SNDR against frequency and amplitude) from a model run, into `doc/model_sweeps.rst` |
 | `make power_split` | each block's power at tt, from the supply pins of each block (`power/power.toml`, outside CI) |
 | `make datasheet` | the datasheet's tables and plots from the last `make check` and `make power_split` |
-| `signoff sim signoff/ampsar.toml BENCH --corner tt` | one bench at one corner |
+| `signoff sim signoff/ampsar.toml BENCH --corner tt` | one bench at one corner; outside make, put `.venv/bin` first on PATH so that the command benches find the project's Python packages |
 
 ## Sign-off
 
