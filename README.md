@@ -190,13 +190,16 @@ converter, which the logic's testbench uses.
 
 At the falling edge of sample each top plate holds
 
-    v_top = v_in - tau(v_in) * dv_in/dt + q(v_in) + n_ktc
+    v_top = v_in - tau(v_in) * dv_in/dt + q(v_in) + p(v_in) + n_ktc
 
 where tau is the switches' tracking time constant (quadratic through switch_track's
 three levels), q is the charge that the switches leave on the plate (a quartic through
 model_sampling's five levels, read with the preamp's tail off, because the gate charge
 of a pair that the input unbalances is gone again by the decisions that set the code),
-and n_ktc is drawn with a sigma
+p is the charge that the preamp pair's gates hold in the tracking state (tail off,
+source floating) beyond what the model credits the pair with through the plate's
+capacitance, over the plate's C_T (a 19-level table from model_pair_charge), and
+n_ktc is drawn with a sigma
 of sqrt(kT/C_T) from the plate's own capacitance at the corner's temperature. Each
 raised bottom plate then moves its top plate by charge conservation,
 
@@ -210,20 +213,22 @@ the latch takes decide_p when
     v_top_p - v_top_n - offset(cm) + d_last * e_strobe + n_comp(cm) > 0
 
 with the trip point from comp_offset at 0.45 and 0.9 V (no mismatch), the noise from
-comp_noise's .noise estimate, and e_strobe, the preamp's memory of its last decision
+comp_noise's .noise estimates of the preamp and of the latch, the latch's referred to
+the input through the preamp's gain and added in power, and e_strobe, the preamp's memory of its last decision
 d_last, from comp_decide. Both are interpolated in the common mode cm.
 
 | block run | deck | gives |
 |---|---|---|
 | dac | `benches/model_dac.sp`: the top level's `dac_side` subcircuit, both sides, with the switches open and the preamp on, AC from vref with one driver input high at a time, and an AC current into each top plate held at 0.05, 0.45 and 0.85 V through 1 kH | each bit's weight w_k, C_T and its slope s |
 | sampling | `benches/model_sampling.sp`: switches, level shifter, arrays and preamp with its tail off, five input levels from -0.8 to 0.8 V | q(v) |
+| pair | `benches/model_pair_charge.sp`: preamp, bias and latch, a slow sweep of the plates with the preamp tracking, and one plate's capacitance at 19 levels with the pair on | p(v) |
 | reference | `benches/model_reference.sp`: buffer (extracted), decap, both arrays and drivers, one conversion of alternating decisions | vref at each of the ten strobes |
 | tracking | `benches/switch_track.sp` | tau at three levels |
 | offset | `benches/comp_offset.sp` | the trip point at both common modes |
-| noise | `benches/comp_noise.sp` | the input-referred noise at both common modes |
+| noise | `benches/comp_noise.sp` | the preamp's and the latch's input-referred noise at both common modes, estimates from .noise |
 | decision | `benches/comp_decide.sp` | the preamp's error at the strobe |
 
-The model bench (`python3 -m ampsar.model`) runs these seven decks, then a coherent
+The model bench (`python3 -m ampsar.model`) runs these eight decks, then a coherent
 sine at 0.9 of full scale near 980 kHz (4096 samples) at five fixed seeds, and prints
 the worst seed's SNDR as sndr_db with its SFDR, THD and ENOB. It then turns each term
 on alone in the ideal converter at that seed and prints the error it adds, in LSB rms.
@@ -326,9 +331,9 @@ would run it, with `env -i PATH=/usr/local/bin:/usr/bin:/bin` and an empty HOME,
 | `make layout` | draws the reference buffer's leaves into `build/layout/` |
 | `make layout_rules` | LU.b and the wide-metal spacings on the drawn leaves, by the project's own script |
 | `make layout_png` | renders the drawn leaves into `doc/img/ref_buffer_layout.png` with KLayout's Python module |
-| `make gmid` | gm/ID tables of the lv and hv devices at the four corners, into `build/gmid/` |
+| `make gmid` | gm/ID tables of the lv and hv devices at the five corners, into `build/gmid/` |
 | `make budget` | prints the error budget and the block targets it sets, then the terms that the last sign-off run measured, each with its bench, figure and corner |
-| `make offset100 JOBS=3` | the comparator offset from 100 samples at each of the four corners, once outside CI |
+| `make offset100 JOBS=3` | the comparator offset from 100 samples at each of the five corners, once outside CI |
 | `make crossings JOBS=2` | runs the shortest bench of each block at the four crossings of the supply, temperature and passive ranges that CI leaves out, and writes `doc/crossings.rst` from signoff's output |
 | `make logic_bench`, `make logic_reset`, `make logic_flow` | the logic's benches and its flow, into `build/logic/` and `build/flow/` |
 | `make model_sweeps` | the model's long records (code density, SNDR against frequency and amplitude) from a model run, into `doc/model_sweeps.rst` |
@@ -345,9 +350,9 @@ and every part of the design not built yet. CI runs three configurations:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/ampsar.toml` | models | every bench at the corners of the specification (tt; ss at 125 C and -40 C with 1.08 V and 2.97 V; ff at -40 C with 1.32 V and 3.63 V), each figure against its row, with the buffer's leaves extracted |
+| `signoff/ampsar.toml` | models | every bench at the corners of the specification (tt; ss at 125 C and -40 C with 1.08 V and 2.97 V; ff at -40 C with 1.32 V and 3.63 V; ff at 125 C with 1.08 V and 2.97 V), each figure against its row, with the buffer's leaves extracted |
 | `signoff/ref_buffer.toml` | analog | DRC and LVS on the three drawn leaves, their extraction, and the loop-gain row on them at the same corners |
-| `signoff/buffer_crossings.toml` | models | the buffer's rows at the two crossings where it once missed |
+| `signoff/buffer_crossings.toml` | models | the buffer's rows at ss_hot_bcs, the crossing that the corners leave out where it once missed |
 
 Each bench runs at every corner. The times below are one run at tt on one thread:
 ngspice alone on the deck that `signoff sim` wrote, with the buffer's leaves extracted
@@ -357,24 +362,27 @@ the time of its own extraction and bookkeeping to each call).
 | bench | what it runs | time at tt | budget |
 |---|---|---|---|
 | adc_dc | the converter from ramped supplies on eight DC inputs, then the model's block runs and the model on the same inputs | 8.1 min for the converter's deck, then the model's runs below | 10 min and 3 min |
-| model | seven block decks (`model_dac`, `model_sampling`, `model_reference` and four of the benches below), then 14 records of 4096 conversions in Icarus | 2 min 41 s, of which about 25 s in Icarus | 3 min |
+| model | eight block decks (`model_dac`, `model_sampling`, `model_pair_charge`, `model_reference` and four of the benches below), then 16 records of 4096 conversions in Icarus | 2 min 41 s on 36fc695, before the pair's run and the latch's noise; about 3 min now by estimate | 3 min |
 | logic_bench, logic_reset | the logic's testbenches in Icarus | 5 s and 1 s | |
 | logic_flow | OpenROAD-flow-scripts on sar_logic, two cores, and one timing session a corner | about 1.5 min | 5 min |
 | comp_offset | preamp and latch on one lumped cap_cmim a side, bisection, 30 samples | 6.2 s a sample | 10 s a sample |
 | comp_decide | the MSB step and the bit-7 decision on +-0.5 LSB, real buffer, DAC, switches, preamp, latch and logic | 27 s | 30 s |
-| comp_noise | .noise of the preamp at both common modes, each after its operating-point check | 6.3 s | 30 s |
+| comp_noise | .noise of the preamp and of the latch at both common modes, each after its operating-point check | 18.7 s on a loaded machine | 30 s |
 | switch_track | tracking time constant of the switches at three input levels | 12 s | 30 s |
 | refbuf_loop | main loop broken with two injections, real DAC, drivers, decap and bias | 25 s | 30 s |
 | refbuf_boost | each boost loop broken in turn with two injections | 24 s | 30 s |
 | refbuf_step | track, sample, MSB step from a real driver | 25 s | 30 s |
-| bias_startup | supply ramp and zero state, with the generator's consumers | 20 s | 30 s |
+| bias_startup | five power-ups (supply ramp, zero state, vdda first twice, vdd first), with the generator's consumers and the latch | 43 s of ngspice on a loaded machine | 60 s |
 
 comp_offset and switch_track hold no buffer, and their times are from the schematic
 runs before the buffer was drawn. The converter's deck was timed alone with ngspice on
 the deck that adc_dc wrote, and the model with `signoff sim` at tt on 36fc695 (the block
-runs as now but for model_dac, which since takes less). The whole of `.ci/run` took
-24 min 4 s on 8 cores in the run that made the Results above, of which the planted
-faults took 4.7 min, against 17 min 5 s before the model and the logic's benches.
+runs then as now but for model_dac). The whole of `.ci/run` took 24 min 4 s on 8 cores
+with four corners (cdf772f). With the fifth corner, `signoff run -j 5` of ampsar took
+63 min on 8 cores shared with other simulations in the run that made the Results above
+(39 min for the rows and 24 min for the planted faults); adc_dc took 19.5 min alone at
+tt on the same loaded machine. Its time-out is 80 minutes and ngspice's own inside it
+60 minutes, so that a machine twice as slow still finishes.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project:
 
