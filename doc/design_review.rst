@@ -273,3 +273,14 @@ names another run.
      - row lv_overstress_startup at every corner: 1.321 V at worst (ff_cold, vdd
        itself); the highest start-up net is a preamp output at 1.18 V (ss_cold,
        vdda first, preamp enabled)
+   * - G5
+     - The buffer's loop gain at ff_hot_low is lost to the DAC drivers' lv PMOS
+       pull-ups, which leak into vref with about 0.36 uS. Once they stop leaking, the
+       lv NMOS pull-downs of raised plates leak 4.0 nS/um and set the load.
+     - misses the specification's loop-gain row at a corner of its range
+     - Open. The plan pulls the bottom plates up through thick-oxide NMOS whose gates
+       swing to vdda through a level shifter a bit and side, with break-before-make
+       against the pull-down, and reads the loop gain in the DAC state that loads vref
+       most. The drivers take vdda already; the new driver is not built yet.
+     - refbuf_loop at ff_hot_low: 77.06 dB against 85, in signoff/pending with that
+       figure; 93.9 dB or more at the other four corners
