@@ -218,7 +218,11 @@ Every hv device that sees the full vdda rail (the switch gates, the level shifte
 the boosters) has a gate length of at least 0.6 um (NMOS) or 0.5 um (PMOS). At 3.63 V
 its gate-source voltage is 10% above the kit's 3.3 V figure. The lv devices must stay
 below 1.5 V on every terminal pair, and they do from power-up to the last conversion
-(row lv_overstress in the table above).
+(row lv_overstress in the table above) and in five start-up cases: both supplies
+ramped together, the zero state, vdda up 4 us before vdd with the preamp tracking and
+with it enabled, and vdd up 4 us before vdda (row lv_overstress_startup). The highest
+value is vdd itself at ff_cold, and the highest start-up net is a preamp output at
+1.18 V (ss_cold, vdda first with the preamp enabled).
 
 What is not drawn yet
 ---------------------
