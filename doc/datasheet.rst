@@ -188,9 +188,9 @@ error budget below, show where the error goes beyond quantisation.
 
 Longer records on the model, the code-density test and SNDR against input frequency
 and amplitude, are in the page of long records (``make model_sweeps``). With the
-parameters of the CI run on cdf772f at tt, the largest DNL is 0.14 LSB and the largest
-end-point INL 0.14 LSB, no code is missing, and the SNDR stays between 60.7 and 60.8 dB
-from 10 kHz to 980 kHz.
+parameters of the sign-off run on 43c745e at tt, the largest DNL is 0.11 LSB and the
+largest end-point INL 0.13 LSB, no code is missing, and the SNDR stays between 60.7 and
+60.8 dB from 10 kHz to 980 kHz.
 
 Curves
 ------

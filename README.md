@@ -252,8 +252,8 @@ the model's SNDR to 11.9 dB at every corner in the CI run above.
 `make model_sweeps` runs the records too long for CI on the model with the parameters
 of one corner's run: a code-density test of 2^18 samples (DNL, INL, missing codes) and
 SNDR against input frequency and amplitude. It writes `doc/model_sweeps.rst`, which
-names its run. With the parameters of the CI run above at tt, the largest DNL is 0.14
-LSB and the largest end-point INL 0.14 LSB, no code is missing, and the SNDR stays
+names its run. With the parameters of the sign-off run above at tt, the largest DNL is
+0.11 LSB and the largest end-point INL 0.13 LSB, no code is missing, and the SNDR stays
 between 60.7 and 60.8 dB from 10 kHz to 980 kHz.
 
 ## Logic
