@@ -247,7 +247,7 @@ command prints both.
 
 Because the DAC's weights come from a run of the top level's own `dac_side`, a slip in
 that wiring moves the model: the planted fault that crosses two bit lines there drops
-the model's SNDR to 11.9 dB at every corner in the CI run above.
+the model's SNDR to 11.9 dB at every corner in the sign-off run above.
 
 `make model_sweeps` runs the records too long for CI on the model with the parameters
 of one corner's run: a code-density test of 2^18 samples (DNL, INL, missing codes) and
@@ -290,7 +290,7 @@ four boost loops, and keeps estimated loads on the few nets between the leaves.
 | booster_n (two placed) | 15.9 x 12.2 | 193.8 | 17.9 |
 | booster_p (two placed) | 8.7 x 12.6 | 110.4 | 5.9 |
 
-Areas and wiring are signoff's figures from the CI run above. The five leaves come to
+Areas and wiring are signoff's figures from the sign-off run above (unchanged since the CI run on cdf772f). The five leaves come to
 5552 um2 before the level above places them.
 
 In ref_ota the input pair is one row of 40 um fingers in twos that share a drain,
