@@ -58,7 +58,7 @@ PASSIVE = re.compile(r"^x\S*\s.*\b(cap_cmim|rppd|rsil|rhigh)\b.*?\bw=([\d.]+)u\s
                      re.I)
 SOURCE_DRAIN_UM = 0.3
 UNDRAWN = {"sample_switch": 2, "level_shifter": 1, "cap_dac": 2, "dac_driver": 2, "preamp": 1,
-           "latch": 1, "ref_decap": 1, "bias_gen": 1}
+           "latch": 1, "ref_decap": 1, "ref_input": 1, "bias_gen": 1}
 
 
 def limits():
