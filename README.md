@@ -4,8 +4,9 @@ ampsar is a 10-bit, 2 MS/s differential SAR ADC hard IP in IHP SG13G2, made for
 on-die telemetry: it digitises supply-droop and thermal-diode sense voltages in a
 processor or accelerator. Full scale is ±0.9 V differential around a 0.45 V common
 mode, so one LSB is 1.76 mV. It runs from a 1.2 V core supply (vdd) and a 3.3 V
-analog supply (vdda), takes a 0.9 V reference and a 24 MHz clock, and converts in
-twelve clocks.
+analog supply (vdda), takes a 0.9 V reference from a source of up to 10 kohm and a
+24 MHz clock, and converts in twelve clocks. The inputs accept a source of up to
+200 ohm.
 
 The input is sampled on the top plates of two binary-weighted cap_cmim arrays of 512
 units a side. The bottom plates start at ground and then rise monotonically, one
@@ -22,8 +23,8 @@ loop, so its loop gain keeps its margin when hot and at low supply.
                           [cap_dac n]                   +--------------------+
       [level_shifter] <-- sample ---------------------- |  sar_logic (SV,    |<-- clk 24 MHz
                           [dac_driver p, n] <-- dac_p/n-|  d_cosim Verilator)|<-- rst_n
- vref_in 0.9 V --[ref_buffer]-- vref --+-- dac_driver   +--------------------+--> dout[9:0], valid
-                                       +-- [ref_decap]
+ vref_in 0.9 V --+--[ref_buffer]-- vref --+-- dac_driver   +------------------+--> dout[9:0], valid
+            [ref_input, 10 pF]            +-- [ref_decap, 4 pF]
  [bias_gen] --> currents to ref_buffer and preamp
 ```
 
@@ -402,7 +403,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | `rtl/` | the SAR logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | the real-number model of the converter and the testbench that records its codes |
 | `flow/` | the logic's OpenROAD configuration and constraints |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and `sources.sp`, the datasheet's largest source impedances, which every bench drives vref_in and the inputs through |
 | `ampsar/` | gm/ID tables, the error budget, the measurements of the benches, the model's block runs and records, the datasheet's tables |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults, `tests/logic/` the logic's testbenches |
 | `tools/` | the DAC array generator, the buffer's drawing script, the logic's flow script and the scripts of the plots |
