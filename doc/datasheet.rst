@@ -27,8 +27,8 @@ Block diagram
                             [cap_dac n]                 +--------------------+
         [level_shifter] <-- sample -------------------- |     sar_logic      |<-- clk 24 MHz
                             [dac_driver p, n] <-- dac --|                    |<-- rst_n
-   vref_in 0.9 V --+--[ref_buffer]-- vref --+-- drivers  +------------------+--> d9..d0, valid
-              [ref_input, 10 pF]            +-- [ref_decap, 4 pF]
+   vref_in 0.9 V -+-[ref_buffer]- vref -+-- drivers     +--------------------+--> d9..d0, valid
+            [ref_input, 10 pF]         +-- [ref_decap, 4 pF]
    [bias_gen] --> currents to ref_buffer and preamp
 
 Pins

@@ -23,8 +23,8 @@ loop, so its loop gain keeps its margin when hot and at low supply.
                           [cap_dac n]                   +--------------------+
       [level_shifter] <-- sample ---------------------- |  sar_logic (SV,    |<-- clk 24 MHz
                           [dac_driver p, n] <-- dac_p/n-|  d_cosim Verilator)|<-- rst_n
- vref_in 0.9 V --+--[ref_buffer]-- vref --+-- dac_driver   +------------------+--> dout[9:0], valid
-            [ref_input, 10 pF]            +-- [ref_decap, 4 pF]
+ vref_in 0.9 V -+-[ref_buffer]- vref -+-- dac_driver    +--------------------+--> dout[9:0], valid
+          [ref_input, 10 pF]         +-- [ref_decap, 4 pF]
  [bias_gen] --> currents to ref_buffer and preamp
 ```
 
