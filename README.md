@@ -383,7 +383,12 @@ with four corners (cdf772f). With the fifth corner, `signoff run -j 5` of ampsar
 63 min on 8 cores shared with other simulations in the run that made the Results above
 (39 min for the rows and 24 min for the planted faults); adc_dc took 19.5 min alone at
 tt on the same loaded machine. Its time-out is 80 minutes and ngspice's own inside it
-60 minutes, so that a machine twice as slow still finishes.
+60 minutes, so that a machine twice as slow still finishes. `.ci/run` on a clean clone
+of 62369c6 with an empty HOME then took 48 min 20 s on 8 cores, shared with one other
+simulation, and exited 0 (198 Python tests passed; ampsar and ref_buffer OPEN on the
+pending loop-gain row with every other row met and all four faults caught,
+buffer_crossings PASS, the same figures as the run above). The commits after it change
+docs and the datasheet generator's area list only.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project:
 
