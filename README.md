@@ -143,7 +143,8 @@ What the margins rest on:
 The phase margins are read with two injections at the loop's break (Middlebrook's
 method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
 prints the margin that a voltage injection alone would give, which reads about 6
-degrees higher (68.2 against 61.9 at ff_hot_low).
+degrees higher (68.2 against 61.9 at ff_hot_low). The stretch row on loop gain is also
+missed at ss_hot (93.9 against 95 dB), where the drivers' leakage plays no part.
 
 Seven of the nine deck benches still reach their operating point at some corners only
 through ngspice's transient fallback (signoff notes each). Each AC and noise bench
