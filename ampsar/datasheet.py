@@ -223,7 +223,7 @@ def power_table(run, power_log):
     names = (("ref_buffer (vdda), with the DAC's charge from vref", "buffer_mw"),
              ("preamp (vdda)", "preamp_mw"), ("bias_gen (vdda)", "bias_mw"),
              ("level_shifter", "shifter_mw"), ("sample_switch, both", "switches_mw"),
-             ("latch (vdd)", "latch_mw"), ("dac_driver pre-inverters, both (vdd)", "drivers_mw"),
+             ("latch (vdd)", "latch_mw"), ("dac_driver, both (vdd and vdda)", "drivers_mw"),
              ("clock, reset and output buffers, by difference", "other_mw"),
              ("total", "total_mw"))
     commit_file = power_log.parent / "commit"

@@ -31,7 +31,7 @@ XRrst rst_src rst_n 0 rppd w=1u l=0.2u
 * Each block's supply pins, by position: this ngspice takes no port names here. It names
 * each current after the net at the pin, as xbuf:vdda#branch.
 .probe i(xbuf,5) i(xpre,7) i(xbias,4) i(xls,5) i(xls,4) i(xswp,5) i(xswn,5)
-+ i(xlat,6) i(xsidep,12) i(xsiden,12)
++ i(xlat,6) i(xsidep,12) i(xsiden,12) i(xsidep,13) i(xsiden,13)
 
 .control
 tran 0.2n 3.1u
@@ -49,6 +49,8 @@ meas tran switch_n avg xswn:vdda#branch from=$&from to=$&to
 meas tran latch avg xlat:vdd#branch from=$&from to=$&to
 meas tran drivers_p avg xsidep:vdd#branch from=$&from to=$&to
 meas tran drivers_n avg xsiden:vdd#branch from=$&from to=$&to
+meas tran drivers_high_p avg xsidep:vdda#branch from=$&from to=$&to
+meas tran drivers_high_n avg xsiden:vdda#branch from=$&from to=$&to
 meas tran vdda_v find v(vdda_src) at=3u
 meas tran vdd_v find v(vdd_src) at=3u
 let total_mw = -(supply_vdda*vdda_v + supply_vdd*vdd_v)*1e3
@@ -58,7 +60,7 @@ let bias_mw = bias*vdda_v*1e3
 let shifter_mw = (shifter_high*vdda_v + shifter_low*vdd_v)*1e3
 let switches_mw = (switch_p + switch_n)*vdda_v*1e3
 let latch_mw = latch*vdd_v*1e3
-let drivers_mw = (drivers_p + drivers_n)*vdd_v*1e3
+let drivers_mw = ((drivers_p + drivers_n)*vdd_v + (drivers_high_p + drivers_high_n)*vdda_v)*1e3
 let other_mw = total_mw - buffer_mw - preamp_mw - bias_mw - shifter_mw - switches_mw - latch_mw - drivers_mw
 print total_mw buffer_mw preamp_mw bias_mw shifter_mw switches_mw latch_mw drivers_mw other_mw
 .endc

@@ -1,5 +1,6 @@
 * refbuf_boost: stability of the four boost loops of the reference buffer
 .include $ROOT/cells/ref_buffer.sp
+.include $ROOT/benches/sources.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -9,10 +10,11 @@ vdda vdda 0 {vdda}
 xbias ibuf iboost ipre vdda 0 bias_gen
 xpre ipre ipre vdda vdda sg13_hv_pmos w=4u l=1u
 
-* 0.9 V reference input through 1 kohm
+* 0.9 V reference through the datasheet's largest source impedance, into the IP's
+* own reference input
 vsrc src 0 0.9
-xrsrc src vin 0 rppd w=1u l=3.8u
-xcin vin 0 cap_cmim w=20u l=20u
+xrsrc src vin ref_source
+xin vin 0 ref_input
 
 * buffer with its main loop closed and each boost loop broken at its booster's input
 * Loop k returns from its node (f1, f2, x1, x2) through the ammeter vak to jk,
@@ -44,9 +46,10 @@ vsample sample_src 0 {vdd}
 xrsample sample_src sample 0 rppd w=0.5u l=4u
 xls sample on onb vdd vdda 0 level_shifter
 vcm cm_src 0 0.45
-xrcm cm_src cm 0 rppd w=1u l=3.8u
-xswp cm topp on onb vdda 0 sample_switch
-xswn cm topn on onb vdda 0 sample_switch
+xrcmp cm_src cmp input_source
+xrcmn cm_src cmn input_source
+xswp cmp topp on onb vdda 0 sample_switch
+xswn cmn topn on onb vdda 0 sample_switch
 
 * msb bit of the p side, low
 vd8 d8_src 0 0
@@ -59,6 +62,9 @@ xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 + v(xbuf.xboostp2.cb)={vdda-1.65} v(xls.dly2)={vdda}
 
 .control
+* ngspice's transient fallback in 10 ns steps over 10 us: with the thick-oxide DAC
+* drivers its default 100 ns steps failed at the first step at some corners.
+optran 1 0 1 10n 10u 0
 save vref vin on f1 f2 x1 x2 sn1 sn2 sp1 sp2 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
 save i(va1) i(va2) i(va3) i(va4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
 set ok = 1

@@ -448,3 +448,23 @@ gates through the source, which is the same on both plates at the balanced decis
 and its DC codes 2 LSB outward at -0.8 and 0.75 V (signoff sim on a4e8e54). The
 reference is now one plate's capacitance at each level with the pair on, integrated
 over the levels (638a47d): 0.048 LSB at ss_hot and 0.067 LSB at ff_hot_low.
+
+Thick-oxide DAC drivers that kept comp_decide from its operating point
+----------------------------------------------------------------------
+The first thick-oxide driver (review G5) shifted each bit to vdda through a
+cross-coupled latch, with an lv buffer in front and three inverters to the pull-up's
+gate. Alone it reached its point at once, refbuf_loop read 93.1 dB at ff_hot_low and
+refbuf_step settled, but comp_decide found no operating point: source stepping failed
+as before, and ngspice's transient fallback then stopped at its first step
+("timestep too small") at two to four of the five corners. Which corners failed moved
+with any small change to the driver (the latch's widths, which nodes drove its pair,
+the pull-down gate's PMOS), and nodesets or .ic on every driver node, on vref and on
+the top plates, the driver on supplies and a vref of its own, KLU, more iterations and
+ramped supplies each failed somewhere (signoff sim and direct ngspice runs on the
+deck at tt and ff_cold). With an ideal vref in place of the buffer the point came at
+once; without the drivers, through the fallback. The driver now has no latch: a
+ratioed shifter (a 2 um NMOS against a 0.3 by 10 um PMOS load, 0.8 to 5 uA while its
+bit is raised) feeds three inverters, and every stage has one state for each level of
+d. That alone still failed at tt, ss_cold and ff_cold. comp_decide now holds its top
+plates by .ic and runs the fallback in 10 ns steps over 10 us (optran), and reaches
+its point at all five corners; 100 ns steps with a 5 us ramp also did.
