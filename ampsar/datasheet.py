@@ -1,5 +1,6 @@
 """The datasheet's generated tables, from one sign-off run of every configuration."""
 import argparse
+import ast
 import json
 import pathlib
 import re
@@ -52,10 +53,11 @@ BUDGET_TERMS = (
 
 # devices whose drawn footprint we estimate: MOS width by gate length plus two 0.3 um
 # source and drain strips, and the body of capacitors and resistors
-MOS = re.compile(r"^x\S*\s.*\b(sg13_(?:lv|hv)_(?:n|p)mos)\b.*?\bw=([\d.]+)u\s+l=([\d.]+)u",
-                 re.I)
-PASSIVE = re.compile(r"^x\S*\s.*\b(cap_cmim|rppd|rsil|rhigh)\b.*?\bw=([\d.]+)u\s+l=([\d.]+)u",
-                     re.I)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVE_MODELS = ("cap_cmim", "rppd", "rsil", "rhigh")
+# wire-load estimates, which take no area of their own
+NO_AREA_MODELS = ("cparasitic",)
+MICRO = re.compile(r"(\d+(?:\.\d+)?)u\b")
 SOURCE_DRAIN_UM = 0.3
 UNDRAWN = {"sample_switch": 2, "level_shifter": 1, "cap_dac": 2, "dac_driver": 2, "preamp": 1,
            "latch": 1, "ref_decap": 1, "ref_input": 1, "bias_gen": 1}
@@ -89,17 +91,81 @@ def worst_value(spec, values):
     return max(values, key=lambda value: abs(value - middle))
 
 
-def device_area_um2(netlist):
-    total = 0.0
+def micrometres(text, params):
+    """A width or length in um: a number with the suffix u, or a {expression} of the
+    subcircuit's parameters, whose lengths are in um too."""
+    expression = MICRO.sub(r"\1", text.strip("{}'\""))
+    return evaluate(ast.parse(expression, mode="eval").body, params)
+
+
+def evaluate(node, params):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return float(node.value)
+    if isinstance(node, ast.Name) and node.id in params:
+        return params[node.id]
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+        left, right = evaluate(node.left, params), evaluate(node.right, params)
+        return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                ast.Div: left / right if right else float("nan")}[type(node.op)]
+    raise ValueError(f"cannot evaluate {ast.dump(node)}")
+
+
+def read_subcircuits(netlist):
+    """Each subcircuit of a file: its parameter defaults (um) and its instance lines."""
+    lines = []
     for line in pathlib.Path(netlist).read_text().splitlines():
-        found = MOS.match(line)
-        if found:
-            total += float(found.group(2)) * (float(found.group(3)) + 2 * SOURCE_DRAIN_UM)
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subcircuits, current, order = {}, None, []
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
             continue
-        found = PASSIVE.match(line)
-        if found:
-            total += float(found.group(2)) * float(found.group(3))
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            defaults = dict(token.split("=", 1) for token in tokens[2:] if "=" in token)
+            current = tokens[1].lower()
+            subcircuits[current] = ({name: micrometres(value, {}) for name, value in defaults.items()}, [])
+            order.append(current)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            subcircuits[current][1].append(tokens)
+    return subcircuits, order
+
+
+def subcircuit_area(subcircuits, name, params):
+    total = 0.0
+    for tokens in subcircuits[name][1]:
+        values = dict(token.split("=", 1) for token in tokens if "=" in token)
+        model = next((token.lower() for token in tokens[1:] if "=" not in token
+                      and token.lower() in MOS_MODELS + PASSIVE_MODELS + NO_AREA_MODELS
+                      + tuple(subcircuits)), None)
+        if model is None:
+            raise ValueError(f"{tokens[0]} in {name}: no device or subcircuit that the estimate knows")
+        if model in NO_AREA_MODELS:
+            continue
+        if model in subcircuits:
+            inner = dict(subcircuits[model][0])
+            inner.update({key: micrometres(value, params) for key, value in values.items()})
+            total += subcircuit_area(subcircuits, model, inner)
+            continue
+        if "w" not in values or "l" not in values:
+            raise ValueError(f"{tokens[0]} in {name}: no w or l")
+        width, length = micrometres(values["w"], params), micrometres(values["l"], params)
+        total += width * (length + 2 * SOURCE_DRAIN_UM) if model in MOS_MODELS else width * length
     return total
+
+
+def device_area_um2(netlist):
+    """The device area of a cell's file: its first subcircuit, with every subcircuit
+    of the file that it instantiates expanded at its parameters."""
+    subcircuits, order = read_subcircuits(netlist)
+    if not order:
+        raise ValueError(f"{netlist}: no subcircuit")
+    return subcircuit_area(subcircuits, order[0], dict(subcircuits[order[0]][0]))
 
 
 def printed_once(log, name):

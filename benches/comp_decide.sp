@@ -97,7 +97,7 @@ XW_dn8 dn8 0 cparasitic c=8f
 * one: 0.5 pA on 5.4 pF moves a top plate by 0.01 uV in the 150 ns of a case. Gmin
 * stepping never converged on this deck and sometimes left a different starting point
 * behind, so the point comes from source stepping, or from ngspice's transient fallback
-* where that fails, with the top plates held near mid-supply. The switches then track for
+* where that fails, from top plates set near mid-supply. The switches then track for
 * 40 ns before the first sampling edge, which sets the top plates anew. All cases share
 * this one operating point, because a new one for each input failed now and then. The
 * point is found with both inputs at the common mode, where it converged at every corner;
@@ -106,13 +106,8 @@ XW_dn8 dn8 0 cparasitic c=8f
 * The trapezoidal rule here instead of the configuration's gear takes a fifth fewer
 * Newton iterations, which keeps the bench near 25 s on one thread; at ff_cold the
 * residues moved by 3 uV and the strobe error by 0.08 uV against gear.
-* With the thick-oxide DAC drivers, ngspice's default fallback (100 ns steps over 10 us)
-* failed at its first step at tt and ff_cold, and with the top plates only nodeset at
-* ss_cold too. Held there by .ic, and with the fallback in 10 ns steps over the same
-* 10 us, the point was found at all five corners; .ic releases them at the transient's
-* start.
 .option rshunt=1e12 gminsteps=0 method=trap
-.ic v(top_p)=0.45 v(top_n)=0.45
+.nodeset v(top_p)=0.45 v(top_n)=0.45
 .nodeset v(xbuf.xloops.gn1)=1.25 v(xbuf.xloops.gn2)=1.28 v(xbuf.xloops.gp1)={vdda-2.1}
 + v(xbuf.xloops.gp2)={vdda-2.1} v(xbuf.xloops.xota.mirror)={vdda-1.22} v(xbuf.xloops.xota.tail)=1.99
 + v(xbuf.xloops.xota.nsink)=0.76 v(xbuf.xloops.nboost)=0.89 v(xbuf.xloops.xboostp1.ca)={vdda-1.21}
@@ -130,7 +125,6 @@ XW_dn8 dn8 0 cparasitic c=8f
 * mirror of that input, and slot 3 runs case 2 again, corrected, only if slot 2 missed.
 * The settled residue and preamp output are read in the 10 ns before the bit-6 strobe.
 .control
-optran 1 0 1 10n 10u 0
 save v(top_p) v(top_n) v(pre_p) v(pre_n) v(decide_p) v(decide_n) v(comp_clk) v(bp8) v(bn8)
 let good = 1
 set wrong = 0

@@ -278,9 +278,12 @@ names another run.
        pull-ups, which leak into vref with about 0.36 uS. Once they stop leaking, the
        lv NMOS pull-downs of raised plates leak 4.0 nS/um and set the load.
      - misses the specification's loop-gain row at a corner of its range
-     - Open. The plan pulls the bottom plates up through thick-oxide NMOS whose gates
-       swing to vdda through a level shifter a bit and side, with break-before-make
-       against the pull-down, and reads the loop gain in the DAC state that loads vref
-       most. The drivers take vdda already; the new driver is not built yet.
-     - refbuf_loop at ff_hot_low: 77.06 dB against 85, in signoff/pending with that
-       figure; 93.9 dB or more at the other four corners
+     - Open after three recorded attempts at thick-oxide NMOS pull-ups and pull-downs
+       with a level shifter a bit and side (doc/failures.rst; branch
+       g5-driver-attempts). The latch-free ones met the row, 93.08 dB at ff_hot_low
+       in both DAC states, with no wrong decision and the settling met, but made
+       adc_dc too slow for CI's time-outs; a cross-coupled shifter kept comp_decide
+       from its operating point. refbuf_loop now reads the loop in two DAC states,
+       tracking and every p-side plate raised, and the row takes the worse; the lv
+       drivers stay.
+     - @G5_COVER@

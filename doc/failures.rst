@@ -465,6 +465,36 @@ deck at tt and ff_cold). With an ideal vref in place of the buffer the point cam
 once; without the drivers, through the fallback. The driver now has no latch: a
 ratioed shifter (a 2 um NMOS against a 0.3 by 10 um PMOS load, 0.8 to 5 uA while its
 bit is raised) feeds three inverters, and every stage has one state for each level of
-d. That alone still failed at tt, ss_cold and ff_cold. comp_decide now holds its top
-plates by .ic and runs the fallback in 10 ns steps over 10 us (optran), and reaches
-its point at all five corners; 100 ns steps with a 5 us ramp also did.
+d. That alone still failed at tt, ss_cold and ff_cold. With its top plates held by
+.ic and the fallback in 10 ns steps over 10 us (optran), comp_decide reached its
+point at all five corners; 100 ns steps with a 5 us ramp also did. refbuf_loop and
+refbuf_boost needed the same 10 ns steps at ff_cold, ss_hot and tt, and keep them.
+
+The thick-oxide drivers that doubled adc_dc's time
+--------------------------------------------------
+The first latch-free driver had 16 devices a bit: an lv buffer on vdd in front of
+the shifter and three inverters to the pull-up's gate at every bit, 288 MOS in the
+two drivers against 72 before, which roughly doubled the converter's MOS count. In
+.ci/run on 4b099d3, with the crossings running beside it, adc_dc took 42 to 45 min
+at tt, ss_hot and ff_hot_low and ran past ngspice's 60 minutes at ss_cold and
+ff_cold, and the model's block runs ran past their 20 minutes at ss_cold; every other
+row was met, the loop gain among them (93.08 dB at ff_hot_low). The bits now drive
+the thick-oxide gates directly (8 um at the MSB, 3 um at the LSB), and bits 4 to 0,
+whose pull-ups are 1.5 um or less, have one inverter to the pull-up's gate: 12
+devices a bit for bits 8 to 5 and 8 for bits 4 to 0, 176 MOS in the two drivers.
+With them comp_decide made no wrong decision at any corner (decision to DAC delay
+0.84 to 1.87 ns), refbuf_loop read 93.08 dB at ff_hot_low in both DAC states,
+refbuf_step settled to 0.526 mV at ss_hot, and the model gave 59.78 dB at ss_cold
+once model_dac and model_reference took the same 10 ns optran steps (signoff sim
+runs on the working tree of 193f0e6). adc_dc was still too slow: its deck at ss_cold,
+run alone with ngspice for 2.5 us of its 7.1 us, took 404 s against 122 s with the
+lv drivers, at the same number of timepoints. Most of it is the sparse solver's
+factorisation, 48 s against 4.4 s for 1 us: the thick-oxide slices couple the
+arrays' bottom plates, vref and vdda into a matrix that factorises with much more
+fill. KLU cut the factorisation to 7 s but took twice the Newton iterations, 60 s
+against 31 s, and feeding the drivers from a separate ideal vdda left 21 s. At twice
+the lv drivers' time adc_dc would need more than the 60 minutes of ngspice that a
+machine twice as slow leaves inside CI's 120. The lv drivers stay in the converter
+for now, and buffer_loop_gain at ff_hot_low stays in signoff/pending. The three
+attempts are on the branch g5-driver-attempts (the latch-free driver in 4b099d3, the
+lighter one in 193f0e6); the cross-coupled one was not committed.

@@ -30,6 +30,30 @@ def test_device_area_of_a_small_netlist(tmp_path):
     assert datasheet.device_area_um2(netlist) == pytest.approx(2 * (0.13 + 0.6) + 50 + 4)
 
 
+def test_device_area_expands_parameterised_subcircuits(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(
+        ".subckt cell a b vss\n"
+        "x1 a vss slice size=2 w_out=3u\n"
+        "x2 b vss slice\n"
+        ".ends cell\n"
+        ".subckt slice a vss size=1 w_out=1u\n"
+        "xm1 a a vss vss sg13_hv_nmos w={0.5u*size} l=0.6u\n"
+        "+ ng=1\n"
+        "xm2 a a vss vss sg13_hv_nmos w={w_out} l=0.6u\n"
+        ".ends slice\n")
+    one = (0.5 + 1) * (0.6 + 0.6)
+    two = (1 + 3) * (0.6 + 0.6)
+    assert datasheet.device_area_um2(netlist) == pytest.approx(one + two)
+
+
+def test_device_area_refuses_an_unknown_device(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt cell a vss\nx1 a vss nokit_nmos w=1u l=1u\n.ends cell\n")
+    with pytest.raises(ValueError):
+        datasheet.device_area_um2(netlist)
+
+
 def test_sweep_parameters_read_back(tmp_path):
     from ampsar import model
     model.write_parameters(tmp_path / "sine_seed11.params", model.IDEAL)

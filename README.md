@@ -100,7 +100,12 @@ ampsar ends SIGNOFF OPEN in this run: every row is met but the buffer's loop gai
 ff_hot_low, which stands in `signoff/pending` with its figure. The DAC drivers' lv PMOS
 pull-ups leak into vref with about 0.36 uS there, so the OTA's output resistance is
 shunted. Their replacement by thick-oxide NMOS pull-ups, each gate swung to vdda by a
-level shifter of its own, is not built yet (review G5 in `doc/design_review.rst`). The
+level shifter of its own (review G5 in `doc/design_review.rst`), is not in the
+converter: three recorded attempts are on the branch `g5-driver-attempts`, and the two
+without a latch met the row at 93.08 dB but made adc_dc too slow for CI's time-outs
+(`doc/failures.rst`). refbuf_loop now reads the loop in two DAC states, tracking and
+every p-side plate raised; with the lv drivers tracking is the worse at ff_hot_low
+(77.06 against 79.58 dB, `signoff sim` at the five corners on 2b1f0c1's tree). The
 buffer's own configuration, `signoff/ref_buffer.toml`, is OPEN on the same row (DRC and
 LVS clean on the three leaves, the loop gain 77.1 dB at ff_hot_low on the extracted
 leaves with the converter's DAC, drivers, switches, decap and bias as load), and
