@@ -105,8 +105,10 @@ def evaluate(node, params):
         return params[node.id]
     if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
         left, right = evaluate(node.left, params), evaluate(node.right, params)
-        return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
-                ast.Div: left / right if right else float("nan")}[type(node.op)]
+        if isinstance(node.op, ast.Div) and right == 0:
+            raise ValueError("division by zero in a width or length")
+        return {ast.Add: lambda: left + right, ast.Sub: lambda: left - right,
+                ast.Mult: lambda: left * right, ast.Div: lambda: left / right}[type(node.op)]()
     raise ValueError(f"cannot evaluate {ast.dump(node)}")
 
 
@@ -127,7 +129,8 @@ def read_subcircuits(netlist):
         if keyword == ".subckt":
             defaults = dict(token.split("=", 1) for token in tokens[2:] if "=" in token)
             current = tokens[1].lower()
-            subcircuits[current] = ({name: micrometres(value, {}) for name, value in defaults.items()}, [])
+            parameters = {name: micrometres(value, {}) for name, value in defaults.items()}
+            subcircuits[current] = (parameters, [])
             order.append(current)
         elif keyword == ".ends":
             current = None
@@ -144,7 +147,8 @@ def subcircuit_area(subcircuits, name, params):
                       and token.lower() in MOS_MODELS + PASSIVE_MODELS + NO_AREA_MODELS
                       + tuple(subcircuits)), None)
         if model is None:
-            raise ValueError(f"{tokens[0]} in {name}: no device or subcircuit that the estimate knows")
+            raise ValueError(f"{tokens[0]} in {name}: no device or subcircuit "
+                             "that the estimate knows")
         if model in NO_AREA_MODELS:
             continue
         if model in subcircuits:
@@ -345,7 +349,7 @@ def main(argv=None):
     try:
         text = page(run, commit or "unknown", arguments.command,
                     power_log if power_log.is_file() else None)
-    except (measure.RecordError, KeyError, OSError) as error:
+    except (measure.RecordError, KeyError, OSError, ValueError) as error:
         sys.exit(f"datasheet: {error}")
     pathlib.Path(arguments.out).write_text(text + "\n")
     print(f"wrote {arguments.out}")

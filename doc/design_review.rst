@@ -215,10 +215,9 @@ The converter as landed after the model and the logic was read again at a design
 review, with three short runs on a copy (comp_offset at ss_hot, refbuf_step from a
 weaker reference source, and single devices of the kit for the DAC drivers). Its
 findings G1 to G5 are below. The fifth sign-off corner, ff_hot_low (ff, 125 C,
-1.08/2.97 V, bcs passives), came with them. Figures are from the sign-off run of
-2026-12-25 on commit 43c745e (``signoff run -j 5`` on the three configurations in a
-clean clone, with the make setup and make test of .ci/run before it) unless a row
-names another run.
+1.08/2.97 V, bcs passives), came with them. Figures are from the sign-off run inside
+.ci/run on a clean clone of efa0603 (2026-12-26, ``signoff run -v`` on the three
+configurations) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +240,8 @@ names another run.
        those figures. With a stiff input the buffer's own settling was 0.92 mV at
        ss_hot (doc/failures.rst), so the decap went from 5 to 4 pF.
      - refbuf_step and adc_dc at every corner from those sources: settling 0.462 mV
-       at worst (ss_hot), phase margin 61.9 deg at worst (ff_hot_low)
+       at worst (ss_hot); refbuf_loop and refbuf_boost from them too since efa0603,
+       phase margin 66.7 deg at worst (ff_hot_low, tracking)
    * - G2
      - The crossing page was made before the model existed, so sndr and
        model_agreement had no verdict at any crossing, and make crossings did not
@@ -286,4 +286,6 @@ names another run.
        from its operating point. refbuf_loop now reads the loop in two DAC states,
        tracking and every p-side plate raised, and the row takes the worse; the lv
        drivers stay.
-     - @G5_COVER@
+     - refbuf_loop at every corner in both DAC states: 77.06 dB at ff_hot_low while tracking, 79.58 dB with the plates
+       raised, in signoff/pending with that figure; 93.9 dB or more at the other
+       four corners. On the branch's lighter driver: 93.08 dB in both states

@@ -488,7 +488,9 @@ refbuf_step settled to 0.526 mV at ss_hot, and the model gave 59.78 dB at ss_col
 once model_dac and model_reference took the same 10 ns optran steps (signoff sim
 runs on the working tree of 193f0e6). adc_dc was still too slow: its deck at ss_cold,
 run alone with ngspice for 2.5 us of its 7.1 us, took 404 s against 122 s with the
-lv drivers, at the same number of timepoints. Most of it is the sparse solver's
+lv drivers, at the same number of timepoints, and the whole of adc_dc at ss_cold
+through signoff sim, beside other simulations, had not finished after 52 minutes
+when it was stopped. Most of it is the sparse solver's
 factorisation, 48 s against 4.4 s for 1 us: the thick-oxide slices couple the
 arrays' bottom plates, vref and vdda into a matrix that factorises with much more
 fill. KLU cut the factorisation to 7 s but took twice the Newton iterations, 60 s

@@ -50,10 +50,11 @@ capacitor.
 
 ## Results
 
-Figures from the sign-off run of 2026-12-25 on commit 43c745e: a clean clone with
-`make setup`, `make test layout_rules` and then `signoff run -j 5` on the three
-configurations at the five corners, on 8 cores shared with other simulations (the
-commits after it change docs and report formats only). The reference buffer's three
+Figures from the sign-off run inside `.ci/run` on a clean clone of efa0603
+(2026-12-26, empty HOME): `make setup`, then `make check`, whose sign-off step runs
+`signoff run -v` on the three configurations at the five corners, on 8 cores shared
+with the crossings run at low priority (the commits after it change docs and the
+datasheet generator only). The reference buffer's three
 leaves are drawn (see Layout below), and every bench that holds the buffer simulates
 their extracted netlists, with capacitance only. The other blocks are simulated from
 their hand-written schematics with estimated wire loads, which is why signoff calls
@@ -68,10 +69,10 @@ datasheet (`doc/datasheet.rst`) has every row at each corner from the same run.
 
 | row | limit | figure | worst at | margin | from |
 |---|---|---|---|---|---|
-| buffer DC loop gain | 85 dB or more (95 stretch) | 77.1 dB (93.9 to 101.8 at the other corners) | ff_hot_low | missed by 7.9 dB, pending | extracted |
-| buffer phase margin into the DAC and decap | 55 deg or more | 61.9 deg | ff_hot_low | 6.9 deg | extracted |
+| buffer DC loop gain, worse of two DAC states | 85 dB or more (95 stretch) | 77.1 dB (93.9 to 101.8 at the other corners) | ff_hot_low | missed by 7.9 dB, pending | extracted |
+| buffer phase margin into the DAC and decap, both DAC states | 55 deg or more | 66.7 deg | ff_hot_low | 11.7 deg | extracted |
 | buffer error from 18 ns after the MSB step on | 0.88 mV or less | 0.462 mV | ss_hot | 48% | extracted |
-| boost loop phase margin, each of four | 45 deg or more | 64.1 deg | ff_cold | 19.1 deg | extracted |
+| boost loop phase margin, each of four | 45 deg or more | 65.7 deg | ss_cold | 20.7 deg | extracted |
 | comparator offset sigma at 0.45 V, 30 samples | 3 mV or less | 2.53 mV (2.25 to 2.53) | ff_hot_low | 16% | schematic |
 | comparator offset sigma at 0.9 V, 30 samples (project) | 3 mV or less | 2.43 mV (2.25 to 2.43) | ff_hot_low | 19% | schematic |
 | preamp noise, an estimate from .noise (project) | 211 uV or less | 191 uV | ff_hot_low | 9% | schematic |
@@ -105,7 +106,7 @@ converter: three recorded attempts are on the branch `g5-driver-attempts`, and t
 without a latch met the row at 93.08 dB but made adc_dc too slow for CI's time-outs
 (`doc/failures.rst`). refbuf_loop now reads the loop in two DAC states, tracking and
 every p-side plate raised; with the lv drivers tracking is the worse at ff_hot_low
-(77.06 against 79.58 dB, `signoff sim` at the five corners on 2b1f0c1's tree). The
+(77.06 against 79.58 dB, `signoff sim` at the five corners on the tree of efa0603). The
 buffer's own configuration, `signoff/ref_buffer.toml`, is OPEN on the same row (DRC and
 LVS clean on the three leaves, the loop gain 77.1 dB at ff_hot_low on the extracted
 leaves with the converter's DAC, drivers, switches, decap and bias as load), and
@@ -148,14 +149,19 @@ What the margins rest on:
 The phase margins are read with two injections at the loop's break (Middlebrook's
 method), because the 960 um pair's gate takes current near crossover. refbuf_loop also
 prints the margin that a voltage injection alone would give, which reads about 6
-degrees higher (68.2 against 61.9 at ff_hot_low). The stretch row on loop gain is also
-missed at ss_hot (93.9 against 95 dB), where the drivers' leakage plays no part.
+degrees higher (73.4 against 66.7 at ff_hot_low, tracking). With every p-side plate
+raised the margin reads 96.7 degrees at ff_hot_low; the raised plates then add their
+capacitance to vref's load. The stretch row on loop gain is
+also missed at ss_hot (93.9 dB tracking, 94.6 dB raised, against 95), where the
+drivers' leakage plays no part.
 
 Seven of the nine deck benches still reach their operating point at some corners only
-through ngspice's transient fallback (signoff notes each). Each AC and noise bench
+through ngspice's transient fallback (signoff notes each). refbuf_loop and refbuf_boost
+run that fallback in 10 ns steps over 10 us (optran), which the thick-oxide drivers of
+review G5 needed and which the lv drivers pass with too. Each AC and noise bench
 therefore checks its point: 20 us of transient from it may move no node of the loop
 by 1 mV, which a point that has not settled would, and a true DC solution does not.
-The largest drift in this run is 47 uV (refbuf_loop at ff_hot_low). The transient
+The largest drift in this run is 59 uV (refbuf_loop at ss_hot). The transient
 benches have no drift check of their own; refbuf_step checks the buffer's offset and
 the switch state before its step. The model's DAC run holds its floating plates through
 1 kH and checks each reading, because the fallback once left a plate off its level
@@ -163,7 +169,9 @@ the switch state before its step. The model's DAC run holds its floating plates 
 
 Outside CI, `make crossings` runs the model and every bench that prints a
 specification row at the three crossings of the specification's ranges that the
-corners leave out (`doc/crossings.rst`, which names its run, on 43c745e). There sndr
+corners leave out (`doc/crossings.rst`, which names its run, on 43c745e; it predates
+refbuf_loop's two DAC states and the buffer benches' move to the IP's reference input
+in efa0603; a crossings run on efa0603 was stopped unfinished). There sndr
 and model_agreement are met at every crossing, and so is every other row except power,
 which the specification sets at tt alone, and the loop gain's stretch row. The page
 lists each miss with its figure.
@@ -376,8 +384,8 @@ the time of its own extraction and bookkeeping to each call).
 | comp_decide | the MSB step and the bit-7 decision on +-0.5 LSB, real buffer, DAC, switches, preamp, latch and logic | 27 s | 30 s |
 | comp_noise | .noise of the preamp and of the latch at both common modes, each after its operating-point check | 18.7 s on a loaded machine | 30 s |
 | switch_track | tracking time constant of the switches at three input levels | 12 s | 30 s |
-| refbuf_loop | main loop broken with two injections, real DAC, drivers, decap and bias | 25 s | 30 s |
-| refbuf_boost | each boost loop broken in turn with two injections | 24 s | 30 s |
+| refbuf_loop | main loop broken with two injections in two DAC states (tracking, every p-side plate raised), real DAC, drivers, decap, bias and the IP's reference input | 1 min 52 s with CI running beside it (efa0603; 25 s for one state before the 10 ns fallback steps and the reference input) | 2 min |
+| refbuf_boost | each boost loop broken in turn with two injections | 2 min 52 s with CI running beside it (efa0603; 24 s before the 10 ns fallback steps and the reference input) | 3 min |
 | refbuf_step | track, sample, MSB step from a real driver | 25 s | 30 s |
 | bias_startup | five power-ups (supply ramp, zero state, vdda first twice, vdd first), with the generator's consumers and the latch | 43 s of ngspice on a loaded machine | 60 s |
 
@@ -386,15 +394,16 @@ runs before the buffer was drawn. The converter's deck was timed alone with ngsp
 the deck that adc_dc wrote, and the model with `signoff sim` at tt on 36fc695 (the block
 runs then as now but for model_dac). The whole of `.ci/run` took 24 min 4 s on 8 cores
 with four corners (cdf772f). With the fifth corner, `signoff run -j 5` of ampsar took
-63 min on 8 cores shared with other simulations in the run that made the Results above
-(39 min for the rows and 24 min for the planted faults); adc_dc took 19.5 min alone at
-tt on the same loaded machine. Its time-out is 80 minutes and ngspice's own inside it
-60 minutes, so that a machine twice as slow still finishes. `.ci/run` on a clean clone
-of 62369c6 with an empty HOME then took 48 min 20 s on 8 cores, shared with one other
-simulation, and exited 0 (198 Python tests passed; ampsar and ref_buffer OPEN on the
-pending loop-gain row with every other row met and all four faults caught,
-buffer_crossings PASS, the same figures as the run above). The commits after it change
-docs and the datasheet generator's area list only.
+63 min on 8 cores shared with other simulations on 43c745e (39 min for the rows and
+24 min for the planted faults); adc_dc took 19.5 min alone at tt on the same loaded
+machine. Its time-out is 80 minutes and ngspice's own inside it 60 minutes, so that a
+machine twice as slow still finishes. `.ci/run` on a clean clone of efa0603 with an
+empty HOME, the run of the Results above, took 49 min 29 s on 8 cores shared with the
+crossings run at low priority, and exited 0: 200 Python tests passed; ampsar (32 min
+for the rows, 13.4 min for the faults) and ref_buffer OPEN on the pending loop-gain
+row with every other row met and all four faults caught; buffer_crossings PASS. The
+commits after it change docs and the datasheet generator's error handling only;
+pytest passed on a clean clone of the last of them.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project:
 
