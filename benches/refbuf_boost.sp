@@ -63,7 +63,8 @@ xrd8 d8_src dp8 0 rppd w=0.5u l=4u
 
 .control
 * ngspice's transient fallback in 10 ns steps over 10 us: with the thick-oxide DAC
-* drivers its default 100 ns steps failed at the first step at some corners.
+* drivers tried for review G5 its default 100 ns steps failed at the first step at
+* some corners; the lv drivers reach their point with these steps at all five.
 optran 1 0 1 10n 10u 0
 save vref vin on f1 f2 x1 x2 sn1 sn2 sp1 sp2 xbuf.gn1 xbuf.gn2 xbuf.gp1 xbuf.gp2
 save i(va1) i(va2) i(va3) i(va4) i(vinj1) i(vinj2) i(vinj3) i(vinj4)

@@ -96,7 +96,8 @@ xrep_casc2 d_casc2 g_casc2 s_casc2 0 sg13_hv_nmos w=50u l=0.5u ng=5
 
 .control
 * ngspice's transient fallback in 10 ns steps over 10 us: with the thick-oxide DAC
-* drivers its default 100 ns steps failed at the first step at some corners.
+* drivers tried for review G5 its default 100 ns steps failed at the first step at
+* some corners; the lv drivers reach their point with these steps at all five.
 optran 1 0 1 10n 10u 0
 save vref vin on fb f1 f2 xbuf.gn1 xbuf.gn2 xbuf.xota.mirror i(va) i(vinj)
 save bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0

@@ -286,6 +286,6 @@ configurations) unless a row names another run.
        from its operating point. refbuf_loop now reads the loop in two DAC states,
        tracking and every p-side plate raised, and the row takes the worse; the lv
        drivers stay.
-     - refbuf_loop at every corner in both DAC states: 77.06 dB at ff_hot_low while tracking, 79.58 dB with the plates
-       raised, in signoff/pending with that figure; 93.9 dB or more at the other
+     - refbuf_loop at every corner in both DAC states: 77.06 dB at ff_hot_low
+       while tracking, 79.58 dB with the plates raised, in signoff/pending with that figure; 93.9 dB or more at the other
        four corners. On the branch's lighter driver: 93.08 dB in both states

@@ -453,8 +453,8 @@ Thick-oxide DAC drivers that kept comp_decide from its operating point
 ----------------------------------------------------------------------
 The first thick-oxide driver (review G5) shifted each bit to vdda through a
 cross-coupled latch, with an lv buffer in front and three inverters to the pull-up's
-gate. Alone it reached its point at once, refbuf_loop read 93.1 dB at ff_hot_low and
-refbuf_step settled, but comp_decide found no operating point: source stepping failed
+gate (a helper's cut). Alone it reached its point at once, and the helper's runs read
+93.1 dB at ff_hot_low from refbuf_loop and a settled refbuf_step, but comp_decide found no operating point: source stepping failed
 as before, and ngspice's transient fallback then stopped at its first step
 ("timestep too small") at two to four of the five corners. Which corners failed moved
 with any small change to the driver (the latch's widths, which nodes drove its pair,
@@ -462,7 +462,7 @@ the pull-down gate's PMOS), and nodesets or .ic on every driver node, on vref an
 the top plates, the driver on supplies and a vref of its own, KLU, more iterations and
 ramped supplies each failed somewhere (signoff sim and direct ngspice runs on the
 deck at tt and ff_cold). With an ideal vref in place of the buffer the point came at
-once; without the drivers, through the fallback. The driver now has no latch: a
+once; without the drivers, through the fallback. The second driver had no latch: a
 ratioed shifter (a 2 um NMOS against a 0.3 by 10 um PMOS load, 0.8 to 5 uA while its
 bit is raised) feeds three inverters, and every stage has one state for each level of
 d. That alone still failed at tt, ss_cold and ff_cold. With its top plates held by
@@ -485,15 +485,15 @@ devices a bit for bits 8 to 5 and 8 for bits 4 to 0, 176 MOS in the two drivers.
 With them comp_decide made no wrong decision at any corner (decision to DAC delay
 0.84 to 1.87 ns), refbuf_loop read 93.08 dB at ff_hot_low in both DAC states,
 refbuf_step settled to 0.526 mV at ss_hot, and the model gave 59.78 dB at ss_cold
-once model_dac and model_reference took the same 10 ns optran steps (signoff sim
-runs on the working tree of 193f0e6). adc_dc was still too slow: its deck at ss_cold,
+with model_dac's fallback in 10 ns steps; model_reference needed them too at tt and
+ff_cold, where the model then gave 60.65 and 60.64 dB (signoff sim runs on the files
+committed as 193f0e6). adc_dc was still too slow: its deck at ss_cold,
 run alone with ngspice for 2.5 us of its 7.1 us, took 404 s against 122 s with the
 lv drivers, at the same number of timepoints, and the whole of adc_dc at ss_cold
 through signoff sim, beside other simulations, had not finished after 52 minutes
 when it was stopped. Most of it is the sparse solver's
-factorisation, 48 s against 4.4 s for 1 us: the thick-oxide slices couple the
-arrays' bottom plates, vref and vdda into a matrix that factorises with much more
-fill. KLU cut the factorisation to 7 s but took twice the Newton iterations, 60 s
+factorisation, 48 s against 4.4 s for 1 us; why the slices make it so much dearer was
+not found (a tighter or looser pivot threshold changed it little). KLU cut the factorisation to 7 s but took twice the Newton iterations, 60 s
 against 31 s, and feeding the drivers from a separate ideal vdda left 21 s. At twice
 the lv drivers' time adc_dc would need more than the 60 minutes of ngspice that a
 machine twice as slow leaves inside CI's 120. The lv drivers stay in the converter
