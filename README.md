@@ -14,7 +14,10 @@ capacitor on the lower side per decision, so the comparator's common mode moves 
 from 0.45 to 0.9 V. What sets accuracy over temperature is the reference buffer that
 recharges the array in every bit cycle. It is a folded-cascode OTA in unity feedback
 whose four cascodes are regulated cascodes, each with its own common-source boost
-loop, so its loop gain keeps its margin when hot and at low supply.
+loop, so its loop gain is 93.87 dB or more at every sign-off corner but one. At
+ff_hot_low (fast devices at 125 C and the lowest supplies) the DAC drivers' leakage
+into vref brings it to 77.1 dB, below the specification's 85 dB, and that row is
+pending.
 
 ```
  vinp --[sample_switch]--+-- top_p --+--[preamp]--[latch]-- decide_p/n --+
