@@ -16,7 +16,7 @@ is a folded-cascode OTA in unity feedback whose four cascodes are regulated casc
 each with its own boost loop, so its loop gain is 93.87 dB or more at every sign-off
 corner but one. At ff_hot_low (fast devices at 125 C and the lowest supplies) the DAC
 drivers' leakage into vref brings it to 77.1 dB, below the specification's 85 dB, and
-that row is pending.
+that row is pending (sign-off run on efa0603).
 
 Block diagram
 -------------
@@ -135,13 +135,14 @@ Every bench drives vref_in and the inputs through the largest source impedances
 above, as rppd resistors that never fall below those figures at any corner (about
 10.1 to 12.5 kohm and 211 to 255 ohm). The IP holds its own 10 pF on vref_in, because
 the buffer's 960 um input pair couples the MSB step's droop back into its input. From
-a 10 kohm source the pin then moves by about 2 mV during the step at ss_hot and by
-more at the typical and fast corners (the project's runs record it at ss_hot alone),
-and vref 18 ns after the step is within 0.03 mV of where a stiff source leaves it
-(refbuf_step at ss_hot, signoff sim on a copy of 6ffce4c with the 4 pF decap). After
-power-up the pin settles with the source's time constant, 10 kohm by 10 pF. A larger
-source on vinp and vinn adds its resistance times the array's 4.7 pF to the switches'
-tracking time constant; it was not simulated.
+a 10 kohm source the pin then moves by about 2 mV during the step at ss_hot, and vref
+18 ns after the step is within 0.03 mV of where a stiff source leaves it (refbuf_step
+at ss_hot, signoff sim on a copy of 6ffce4c with the 4 pF decap). The project's runs
+read the pin's excursion at ss_hot alone; a top-level reading outside them found it
+larger at the typical and fast corners. After power-up the pin settles with the
+source's time constant, 10 kohm by 10 pF. A larger source on vinp and vinn adds its
+resistance times the array's 4.7 pF to the switches' tracking time constant; it was
+not simulated.
 
 Timing
 ------

@@ -17,7 +17,7 @@ whose four cascodes are regulated cascodes, each with its own common-source boos
 loop, so its loop gain is 93.87 dB or more at every sign-off corner but one. At
 ff_hot_low (fast devices at 125 C and the lowest supplies) the DAC drivers' leakage
 into vref brings it to 77.1 dB, below the specification's 85 dB, and that row is
-pending.
+pending (sign-off run on efa0603).
 
 ```
  vinp --[sample_switch]--+-- top_p --+--[preamp]--[latch]-- decide_p/n --+
